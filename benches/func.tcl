@@ -1,0 +1,119 @@
+# func and func_aged: trim search on one cell, then the whole macro at the fused code
+
+set here [file dirname [info script]]
+source [file join $here .. tcl kit.tcl]
+source [file join $here .. tcl trim.tcl]
+source [file join $here .. tcl sequence.tcl]
+
+set mode [lindex $argv 0]
+if {$mode ni {fresh aged}} {
+    error "usage: func.tcl fresh|aged"
+}
+set condition [osamar::condition]
+set vdd [dict get $condition vdd]
+set temp [dict get $condition temp]
+set cells {bitcol rowdec wwlgen wdrv sense ctrl}
+set includes [join [lmap file [osamar::netlists $cells] {string cat ".include \"$file\""}] \n]
+set dir [osamar::workdir func-$mode]
+
+proc write_deck {path text} {
+    set file [open $path w]
+    puts $file $text
+    close $file
+    return $path
+}
+
+# trim search
+# Row 0 of a column is written through the real write driver with a WWL pulse at each
+# code's level: 1, 0, 1 from a stored 0, so both directions are written at every code.
+# A corner run has no mismatch, so one cell stands for the die.
+proc trim_deck {temp} {
+    global includes
+    set deck "* trim search on one cell at $temp C\n[osamar::header]\n$includes\n"
+    append deck ".param vsup=1.08 vww=0.7776\n.temp $temp\n"
+    append deck "vsup vdd 0 {vsup}\n"
+    append deck "xcol ww0 [lrepeat 15 0] [lrepeat 16 0] wbl wblb rbl vdd 0 bitcol\n"
+    append deck "xwd pchb wen d wbl wblb vdd 0 wdrv\n"
+    append deck "vrbl rbl 0 {vsup}\n"
+
+    # cycle k: precharge from 20k, access from 20k+10; writes in cycles 1 to 3
+    set pchb {}
+    set wen {}
+    set wwl {}
+    for {set cycle 0} {$cycle < 5} {incr cycle} {
+        lappend pchb [expr {20 * $cycle}] 0 [expr {20 * $cycle + 10}] {{vsup}}
+        if {$cycle in {1 2 3}} {
+            lappend wen [expr {20 * $cycle + 10.2}] {{vsup}} [expr {20 * $cycle + 19.7}] 0
+            lappend wwl [expr {20 * $cycle + 10.2}] {{vww}} [expr {20 * $cycle + 19.7}] 0
+        }
+    }
+    append deck "vpchb pchb_s 0 [osamar::pwl 0 [lrange $pchb 2 end]]\nrpchb pchb_s pchb 500\n"
+    append deck "vwen wen_s 0 [osamar::pwl 0 $wen]\nrwen wen_s wen 500\n"
+    append deck "vww ww_s 0 [osamar::pwl 0 $wwl]\nrww ww_s ww0 500\n"
+    append deck "vd d_s 0 [osamar::pwl {{vsup}} {42 0 62 {{vsup}}}]\nrd d_s d 500\n"
+    append deck ".ic v(xcol.q0)=0 v(xcol.qb0)=1.08\n.save v(xcol.q0)\n"
+
+    append deck ".control\n"
+    for {set code 0} {$code < 8} {incr code} {
+        append deck "alterparam vww=[expr {(0.72 + 0.03 * $code) * 1.08}]\nreset\ntran 0.1n 90n 0 1n\n"
+        foreach check {1 2 3} time {49n 69n 89n} {
+            append deck "meas tran q_${code}_$check find v(xcol.q0) at=$time\n"
+        }
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+set c0 {}
+foreach side {cold hot} trim_temp {-40 85} {
+    set log [osamar::ngspice [write_deck [file join $dir trim_$side.sp] [trim_deck $trim_temp]]]
+    set values [osamar::values $log]
+    set passes {}
+    for {set code 0} {$code < 8} {incr code} {
+        set measured [lmap check {1 2 3} {osamar::need $values q_${code}_$check}]
+        lappend passes [osamar::write_passed {1 0 1} $measured 1.08]
+    }
+    puts "trim_$side = [join $passes {}]"
+    dict set c0 $side [osamar::c0 $passes]
+}
+set fused [osamar::fused_code [dict get $c0 cold] [dict get $c0 hot]]
+puts "c0_cold = [dict get $c0 cold]"
+puts "c0_hot = [dict get $c0 hot]"
+set code [expr {$fused < 0 ? 7 : $fused}]
+
+# aged devices must carry less current than fresh ones
+if {$mode eq "aged"} {
+    set deck "* aging check\n[osamar::header]\n$includes\n.temp $temp\n"
+    append deck "xcell 0 0 vdd vdd vdd q qb vdd 0 bitcell\nvsup vdd 0 $vdd\nvq q 0 [expr {$vdd / 2}]\nvqb qb 0 0\n"
+    append deck ".control\nop\nlet pu_fresh = i(vq)\nalter vq dc=$vdd\nalter vqb dc=[expr {$vdd / 2}]\nop\nlet pd_fresh = i(vqb)\n"
+    append deck [osamar::aging xcell 1]
+    append deck "alter vq dc=[expr {$vdd / 2}]\nalter vqb dc=0\nop\nlet pu_aged = i(vq)\n"
+    append deck "alter vq dc=$vdd\nalter vqb dc=[expr {$vdd / 2}]\nop\nlet pd_aged = i(vqb)\n"
+    append deck "print pu_aged/pu_fresh pd_aged/pd_fresh\n.endc\n.end\n"
+    set log [osamar::ngspice [write_deck [file join $dir aging.sp] $deck]]
+    set ratios [regexp -all -inline -line {^\s*p[ud]_aged/p[ud]_fresh\s*=\s*(\S+)} $log]
+    if {[llength $ratios] != 4} {
+        error "aging check printed no current ratios"
+    }
+    foreach {- ratio} $ratios name {aged_pu_ratio aged_pd_ratio} {
+        if {!($ratio > 0 && $ratio < 0.99)} {
+            error "$name = $ratio: the aged device's current did not fall"
+        }
+        puts "$name = $ratio"
+    }
+}
+
+# whole macro
+set deck "* osamar at code $code, $mode\n[osamar::header]\n$includes\n"
+append deck ".include \"[file join $osamar::root spice osamar.spice]\"\n"
+append deck [osamar::macro_bench $vdd $temp $code $mode]
+set log [osamar::ngspice [write_deck [file join $dir macro.sp] $deck]]
+set values [osamar::values $log]
+
+set result [osamar::score $values $vdd]
+foreach miss [lrange [dict get $result misses] 0 9] {
+    puts "miss: $miss"
+}
+puts "bits_ok = [dict get $result bits_ok]"
+puts "fused_code = $fused"
+puts "power_uw = [format %.2f [expr {-[osamar::need $values ivdd_p1] * $vdd * 1e6}]]"

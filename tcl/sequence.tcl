@@ -1,0 +1,211 @@
+# the func sequence: stimulus of the whole macro and the scoring of its reads
+
+namespace eval osamar {
+    variable period 20.0
+    variable edge 0.1
+}
+
+# piecewise-linear source text from a start value and {time value} changes, in ns
+proc osamar::pwl {start changes} {
+    variable edge
+    set points [list 0 $start]
+    set last $start
+    foreach {time value} $changes {
+        if {$value eq $last} {
+            continue
+        }
+        lappend points [format %.7gn $time] $last [format %.7gn [expr {$time + $edge}]] $value
+        set last $value
+    }
+    return "pwl([join $points { }])"
+}
+
+proc osamar::checker {row column} {
+    expr {($row + $column) % 2}
+}
+
+# the 96 cycles: a list of {kind row enables data expected} a cycle
+proc osamar::cycles {} {
+    set cycles {}
+    set stored [dict create]
+    for {set row 0} {$row < 16} {incr row} {
+        set word [lmap column [osamar::indices 16] {checker $row $column}]
+        lappend cycles [list write $row {1 1} $word]
+        dict set stored $row $word
+        lappend cycles [list read $row {0 0} {} $word]
+    }
+    foreach phase {2 4} {
+        for {set row 0} {$row < 16} {incr row} {
+            set byte [expr {$phase == 2 ? $row % 2 : 1 - $row % 2}]
+            set enables [expr {$byte == 0 ? {1 0} : {0 1}}]
+            set inverse [lmap column [osamar::indices 16] {expr {1 - [checker $row $column]}}]
+            lappend cycles [list write $row $enables $inverse]
+            set word [dict get $stored $row]
+            for {set column [expr {8 * $byte}]} {$column < 8 * $byte + 8} {incr column} {
+                lset word $column [lindex $inverse $column]
+            }
+            dict set stored $row $word
+        }
+        for {set row 0} {$row < 16} {incr row} {
+            lappend cycles [list read $row {0 0} {} [dict get $stored $row]]
+        }
+    }
+    return $cycles
+}
+
+proc osamar::indices {count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values $i
+    }
+    return $values
+}
+
+# the bench around the macro, from an operating point with EN high
+# Cells start at the inverse of the checkerboard, so the first pass flips every cell.
+proc osamar::macro_bench {vdd temp code mode} {
+    variable period
+    set cycles [cycles]
+    set count [llength $cycles]
+    set stop [expr {$count * $period + 10}]
+    set text ".param vsup=$vdd\n.temp $temp\n.options method=gear\n"
+    append text "vsup vdd 0 {vsup}\n"
+
+    # pins
+    set pins {}
+    for {set bit 0} {$bit < 16} {incr bit} {lappend pins d$bit}
+    set ports "vdd 0 clk en ibias tcode0 tcode1 tcode2 a0 a1 a2 a3 we re bwe0 bwe1 [join $pins] "
+    append ports [join [lmap bit [osamar::indices 16] {string cat q$bit}]]
+    append text "xdut $ports osamar\n"
+
+    # clock high first: precharge, then access
+    set half [expr {$period / 2}]
+    append text "vclk clk_s 0 pulse({vsup} 0 [format %gn $half] 0.1n 0.1n [format %gn [expr {$half - 0.1}]] [format %gn $period])\n"
+    append text "rclk clk_s clk 500\n"
+    append text "ven en_s 0 {vsup}\nren en_s en 500\n"
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vsup}" : "0"}]
+        append text "vtc$bit tcode${bit}_s 0 $level\nrtc$bit tcode${bit}_s tcode$bit 500\n"
+    }
+
+    # bias current from a source of 50 Mohm
+    append text "ibias vdd ibias 5u\nrbias vdd ibias 50meg\n"
+
+    # inputs change 2 ns into each precharge
+    set waves [dict create]
+    foreach name [list a0 a1 a2 a3 we re bwe0 bwe1 {*}$pins] {
+        dict set waves $name {}
+    }
+    set index 0
+    foreach cycle $cycles {
+        lassign $cycle kind row enables data
+        set time [expr {$index * $period + 2}]
+        set values [dict create we [expr {$kind eq "write"}] re [expr {$kind eq "read"}] \
+                        bwe0 [lindex $enables 0] bwe1 [lindex $enables 1]]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            dict set values a$bit [expr {($row >> $bit) & 1}]
+        }
+        if {$kind eq "write"} {
+            for {set bit 0} {$bit < 16} {incr bit} {
+                dict set values d$bit [lindex $data $bit]
+            }
+        }
+        dict for {name value} $values {
+            dict lappend waves $name $time [expr {$value ? "{vsup}" : 0}]
+        }
+        incr index
+    }
+    dict for {name changes} $waves {
+        set first [lindex $changes 1]
+        append text "v_$name ${name}_s 0 [pwl [expr {$first eq {} ? 0 : $first}] [lrange $changes 2 end]]\n"
+        append text "r_$name ${name}_s $name 500\n"
+    }
+
+    # next stage on each output, on a supply of its own so that power is the macro's
+    append text "vload vddl 0 {vsup}\n"
+    for {set bit 0} {$bit < 16} {incr bit} {
+        append text "xqp$bit qn$bit q$bit vddl vddl sg13_lv_pmos w=0.3u l=0.13u\n"
+        append text "xqn$bit qn$bit q$bit 0 0 sg13_lv_nmos w=0.15u l=0.13u\n"
+        append text "xqw$bit q$bit 0 cparasitic c=5f\n"
+    }
+
+    # cell states
+    set ic {}
+    for {set column 0} {$column < 16} {incr column} {
+        for {set row 0} {$row < 16} {incr row} {
+            set q [expr {1 - [checker $row $column]}]
+            lappend ic "v(xdut.xcol$column.q$row)=[expr {$q * $vdd}]" "v(xdut.xcol$column.qb$row)=[expr {(1 - $q) * $vdd}]"
+        }
+        lappend ic "v(xdut.xsa$column.qs)=0"
+    }
+    append text ".ic [join $ic "\n+ "]\n"
+    append text ".save [join [lmap bit [osamar::indices 16] {string cat v(q$bit)}]] i(vsup)\n"
+
+    # run and sample every read twice: at the end of its access and late in the next precharge
+    append text ".control\n"
+    if {$mode eq "aged"} {
+        append text [aging_lines]
+    }
+    append text "tran 0.1n [format %gn $stop] 0 1n\n"
+    append text "meas tran ivdd_p1 avg i(vsup) from=0 to=[format %gn [expr {32 * $period}]]\n"
+    set index 0
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] eq "read"} {
+            foreach check {a p} offset [list [expr {$period - 0.5}] [expr {$period + $half - 1}]] {
+                set time [format %gn [expr {$index * $period + $offset}]]
+                for {set bit 0} {$bit < 16} {incr bit} {
+                    append text "meas tran r${index}_${bit}_$check find v(q$bit) at=$time\n"
+                }
+            }
+        }
+        incr index
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# +30 mV |Vt| on the pull-up and pull-down that hold the stored checkerboard
+proc osamar::aging_lines {} {
+    set text ""
+    for {set column 0} {$column < 16} {incr column} {
+        for {set row 0} {$row < 16} {incr row} {
+            append text [aging xdut.xcol$column.x$row [checker $row $column]]
+        }
+    }
+    return $text
+}
+
+# the ON pull-up and ON pull-down of a cell storing q; delvto is zero in a corner run
+proc osamar::aging {cell q} {
+    set text ""
+    foreach {device type} [expr {$q ? {xm1 pmos xm4 nmos} : {xm3 pmos xm2 nmos}}] {
+        append text "alter @n.$cell.$device.nsg13_lv_$type\[delvto\]=0.03\n"
+    }
+    return $text
+}
+
+# bits read right at both samples, of 768
+proc osamar::score {values vdd} {
+    set ok 0
+    set misses {}
+    set index 0
+    foreach cycle [cycles] {
+        lassign $cycle kind row enables data expected
+        if {$kind eq "read"} {
+            for {set bit 0} {$bit < 16} {incr bit} {
+                set want [lindex $expected $bit]
+                set good 1
+                foreach check {a p} {
+                    set volts [need $values r${index}_${bit}_$check]
+                    if {!($want ? $volts > 0.8 * $vdd : $volts < 0.2 * $vdd)} {
+                        set good 0
+                        lappend misses "cycle $index row $row bit $bit sample $check: [format %.3f $volts] V, expected $want"
+                    }
+                }
+                incr ok $good
+            }
+        }
+        incr index
+    }
+    return [dict create bits_ok $ok misses $misses]
+}
