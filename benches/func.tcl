@@ -73,7 +73,7 @@ foreach side {cold hot} trim_temp {-40 85} {
         set measured [lmap check {1 2 3} {osamar::need $values q_${code}_$check}]
         lappend passes [osamar::write_passed {1 0 1} $measured 1.08]
     }
-    puts "trim_$side = [join $passes {}]"
+    puts "trim search $side, pass by code from 0: [join $passes {}]"
     dict set c0 $side [osamar::c0 $passes]
 }
 set fused [osamar::fused_code [dict get $c0 cold] [dict get $c0 hot]]

@@ -39,7 +39,7 @@ foreach cycle {1 2 3} {
 }
 append deck "vww ww 0 [osamar::pwl {{vw0}} [concat 0.1 0 $wwl]]\n"
 append deck "vbla bla 0 [osamar::pwl {{vsup}} [windows $access 2 0]]\n"
-append deck "vblba blba 0 [osamar::pwl {{vsup}} [windows $access {1 3} 0]]\n"
+append deck "vblab blab 0 [osamar::pwl {{vsup}} [windows $access {1 3} 0]]\n"
 append deck "vblb blb 0 [osamar::pwl {{vsup}} [windows $access {1 3} 0]]\n"
 append deck "vblbb blbb 0 [osamar::pwl {{vsup}} [windows $access 2 0]]\n"
 set pattern {}
@@ -101,7 +101,7 @@ foreach side {cold hot} trim_temp {-40 85} {
             break
         }
     }
-    puts "trim_$side = [join $passes {}]"
+    puts "trim search $side, pass by code from 0: [join $passes {}]"
     dict set c0 $side [osamar::c0 $passes]
 }
 set fused [osamar::fused_code [dict get $c0 cold] [dict get $c0 hot]]
@@ -174,8 +174,8 @@ foreach stored {1 0} aged {{xm1 pmos xm4 nmos} {xm3 pmos xm2 nmos}} {
     set read [file join $dir butterfly_${stored}_qb.txt]
     osamar::command session "alter rfq 1e-3\ndc vfq 0 $vdd $step\nwrdata $forced v(qb0)\nalter rfq 1e12"
     osamar::command session "alter rfqb 1e-3\ndc vfqb 0 $vdd $step\nwrdata $read v(q0)\nalter rfqb 1e12"
-    set lobes [osamar::largest_square [osamar::read_curve $forced] [osamar::read_curve $read]]
-    set margin [dict get $lobes [expr {$stored ? "high" : "low"}]]
+    lassign [osamar::largest_square [osamar::read_curve $forced] [osamar::read_curve $read]] high low
+    set margin [expr {$stored ? $high : $low}]
     puts "hs_snm_q${stored}_mv = [format %.2f [expr {$margin * 1e3}]]"
     lappend margins $margin
 }

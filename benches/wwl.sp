@@ -143,7 +143,7 @@ xcb15 wbl15 vss cparasitic C=20f
 xcbb15 wblb15 vss cparasitic C=20f
 .ic v(q0)=0 v(qb0)=1 v(q1)=0 v(qb1)=1 v(q2)=0 v(qb2)=1 v(q3)=0 v(qb3)=1 v(q4)=0 v(qb4)=1 v(q5)=0 v(qb5)=1 v(q6)=0 v(qb6)=1 v(q7)=0 v(qb7)=1 v(q8)=0 v(qb8)=1 v(q9)=0 v(qb9)=1 v(q10)=0 v(qb10)=1 v(q11)=0 v(qb11)=1 v(q12)=0 v(qb12)=1 v(q13)=0 v(qb13)=1 v(q14)=0 v(qb14)=1 v(q15)=0 v(qb15)=1
 
-* the tap string's own bottom sets V(tap); the error is taken against V(tap) / b, b = 50/57
+* the error against V(tap) / b (b = 50/57) is taken by wwl_post.tcl from these waves
 .save v(vwwl) v(xdut.vtap) v(xdut.tail) v(xdut.pg) v(vdd)
 .tran 1n 3420n
 

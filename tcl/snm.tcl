@@ -10,6 +10,7 @@ namespace eval osamar {
     set text [read $file]
     close $file
     set points {}
+    set header_seen 0
     set line_number 0
     foreach line [split $text \n] {
       incr line_number
@@ -18,6 +19,12 @@ namespace eval osamar {
         continue
       }
       set fields [regexp -all -inline {\S+} $line]
+      if {$points eq {} && [llength $fields] == 2 && ![string is double [lindex $fields 0]]
+          && ![string is double [lindex $fields 1]] && !$header_seen} {
+        # wrdata with wr_vecnames names its columns on the first line
+        set header_seen 1
+        continue
+      }
       if {[llength $fields] != 2} {
         error "$path:$line_number: expected two columns, found [llength $fields]"
       }
@@ -125,7 +132,9 @@ namespace eval osamar {
       error "the two curves share no diagonal"
     }
     set diagonals {}
-    for {set i 0} {$i <= $snm_samples} {incr i} {
+    # the ends are taken exactly, since a rounded end can fall just outside a curve
+    lappend diagonals $low $high
+    for {set i 1} {$i < $snm_samples} {incr i} {
       lappend diagonals [expr {$low + ($high - $low) * $i / double($snm_samples)}]
     }
     foreach h [concat $ha $hb] {

@@ -46,12 +46,24 @@ test step-both-high {both trips at 0.8 V} -body {
   snm snm_step_080.txt snm_step_080.txt
 } -match near -result {0.4 0.4}
 
+test step-short-of-rails {low levels of 90 mV and 110 mV, as a half-selected cell gives} -body {
+  snm snm_step_060_vol090.txt snm_step_060_vol110.txt
+} -match near -result {0.51 0.49}
+
+test step-short-of-rails-swapped {the same curves swapped} -body {
+  snm snm_step_060_vol110.txt snm_step_060_vol090.txt
+} -match near -result {0.49 0.51}
+
 test ramp {finite gain between 0.48 V and 0.72 V gives 0.48 V} -body {
   snm snm_ramp.txt snm_ramp.txt
 } -match near -result {0.48 0.48}
 
 test ramp-wrdata {the same ramp sampled in wrdata layout} -body {
   snm snm_ramp_wrdata.txt snm_ramp.txt
+} -match near -result {0.48 0.48}
+
+test ramp-wrdata-names {wrdata with vector names on its first line} -body {
+  snm snm_ramp_names.txt snm_ramp.txt
 } -match near -result {0.48 0.48}
 
 test ramp-reversed-sweep {a sweep written from VDD down gives the same answer} -body {
@@ -83,6 +95,10 @@ test missing-file {a curve file that does not exist} -body {
 
 test garbled-file {a value that is not a number} -body {
   curve snm_garbled.txt
+} -returnCodes error -match glob -result {*not a number*}
+
+test names-mid-file {a line of names after the data has started} -body {
+  curve snm_late_names.txt
 } -returnCodes error -match glob -result {*not a number*}
 
 test three-columns {a file with three columns} -body {

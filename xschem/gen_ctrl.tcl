@@ -222,7 +222,7 @@ note $x [expr {$y - 60}] {ACCB high asks for precharge, also whenever EN is low}
 lassign [chain pd ACCB PD 3 0.15u 0.35u] x y
 note $x [expr {$y - 60}] {long-channel delay, odd: precharge off before wordlines on}
 lassign [nand an {PD CLKB EN} AN 0.6u 0.45u] x y
-note $x [expr {$y - 60}] {access request, PD last so it releases fastest}
+note $x [expr {$y - 60}] {access request, the late input PD next to the output}
 lassign [inv wlen AN WLEN 0.6u 1.2u] x y
 note $x [expr {$y - 60}] {WLEN and WDEN: three enable NANDs each}
 inv wden AN WDEN 0.6u 1.2u

@@ -21,13 +21,13 @@ C {lab_pin.sym} 420 -30 0 1 {name=l_M2_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 30 0 1 {name=l_M2_b sig_type=std_logic lab=rblb}
 C {lab_pin.sym} 380 0 0 0 {name=l_M2_g sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 420 0 0 1 {name=l_M2_x sig_type=std_logic lab=VDD}
-T {wide PMOS against a long NMOS puts the trip point high} 460 -20 0 0 0.2 0.2 {}
+T {wide PMOS and long NMOS raise the trip point, 0.49 VDD at ss -40 C and 0.56 VDD at ff} 460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M3 l=0.30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l_M3_t sig_type=std_logic lab=rblb}
 C {lab_pin.sym} 420 230 0 1 {name=l_M3_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l_M3_g sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 420 200 0 1 {name=l_M3_x sig_type=std_logic lab=VSS}
-T {wide PMOS against a long NMOS puts the trip point high} 460 180 0 0 0.2 0.2 {}
+T {wide PMOS and long NMOS raise the trip point, 0.49 VDD at ss -40 C and 0.56 VDD at ff} 460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M4 l=1.00u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l_M4_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 230 0 1 {name=l_M4_b sig_type=std_logic lab=RBL}
@@ -39,13 +39,11 @@ C {lab_pin.sym} 820 -30 0 1 {name=l_M5_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 30 0 1 {name=l_M5_b sig_type=std_logic lab=qleb}
 C {lab_pin.sym} 780 0 0 0 {name=l_M5_g sig_type=std_logic lab=QLE}
 C {lab_pin.sym} 820 0 0 1 {name=l_M5_x sig_type=std_logic lab=VDD}
-T {} 860 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l_M6_t sig_type=std_logic lab=qleb}
 C {lab_pin.sym} 820 230 0 1 {name=l_M6_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 200 0 0 {name=l_M6_g sig_type=std_logic lab=QLE}
 C {lab_pin.sym} 820 200 0 1 {name=l_M6_x sig_type=std_logic lab=VSS}
-T {} 860 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M7 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l_M7_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 30 0 1 {name=l_M7_b sig_type=std_logic lab=in_p}
@@ -57,31 +55,26 @@ C {lab_pin.sym} 1220 170 0 1 {name=l_M8_t sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 1220 230 0 1 {name=l_M8_b sig_type=std_logic lab=QS}
 C {lab_pin.sym} 1180 200 0 0 {name=l_M8_g sig_type=std_logic lab=qleb}
 C {lab_pin.sym} 1220 200 0 1 {name=l_M8_x sig_type=std_logic lab=VDD}
-T {} 1260 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l_M9_t sig_type=std_logic lab=QS}
 C {lab_pin.sym} 1220 430 0 1 {name=l_M9_b sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 1180 400 0 0 {name=l_M9_g sig_type=std_logic lab=QLE}
 C {lab_pin.sym} 1220 400 0 1 {name=l_M9_x sig_type=std_logic lab=VSS}
-T {} 1260 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l_M10_t sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 1220 630 0 1 {name=l_M10_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 600 0 0 {name=l_M10_g sig_type=std_logic lab=rblb}
 C {lab_pin.sym} 1220 600 0 1 {name=l_M10_x sig_type=std_logic lab=VSS}
-T {} 1260 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M11 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l_M11_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 30 0 1 {name=l_M11_b sig_type=std_logic lab=qsb}
 C {lab_pin.sym} 1580 0 0 0 {name=l_M11_g sig_type=std_logic lab=QS}
 C {lab_pin.sym} 1620 0 0 1 {name=l_M11_x sig_type=std_logic lab=VDD}
-T {} 1660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l_M12_t sig_type=std_logic lab=qsb}
 C {lab_pin.sym} 1620 230 0 1 {name=l_M12_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 200 0 0 {name=l_M12_g sig_type=std_logic lab=QS}
 C {lab_pin.sym} 1620 200 0 1 {name=l_M12_x sig_type=std_logic lab=VSS}
-T {} 1660 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l_M13_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 30 0 1 {name=l_M13_b sig_type=std_logic lab=fb_p}
@@ -93,19 +86,16 @@ C {lab_pin.sym} 2020 170 0 1 {name=l_M14_t sig_type=std_logic lab=fb_p}
 C {lab_pin.sym} 2020 230 0 1 {name=l_M14_b sig_type=std_logic lab=QS}
 C {lab_pin.sym} 1980 200 0 0 {name=l_M14_g sig_type=std_logic lab=QLE}
 C {lab_pin.sym} 2020 200 0 1 {name=l_M14_x sig_type=std_logic lab=VDD}
-T {} 2060 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l_M15_t sig_type=std_logic lab=QS}
 C {lab_pin.sym} 2020 430 0 1 {name=l_M15_b sig_type=std_logic lab=fb_n}
 C {lab_pin.sym} 1980 400 0 0 {name=l_M15_g sig_type=std_logic lab=qleb}
 C {lab_pin.sym} 2020 400 0 1 {name=l_M15_x sig_type=std_logic lab=VSS}
-T {} 2060 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l_M16_t sig_type=std_logic lab=fb_n}
 C {lab_pin.sym} 2020 630 0 1 {name=l_M16_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 600 0 0 {name=l_M16_g sig_type=std_logic lab=qsb}
 C {lab_pin.sym} 2020 600 0 1 {name=l_M16_x sig_type=std_logic lab=VSS}
-T {} 2060 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M17 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l_M17_t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 30 0 1 {name=l_M17_b sig_type=std_logic lab=Q}

@@ -181,7 +181,7 @@ C {lab_pin.sym} 2220 970 0 0 {name=l113 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 2180 1000 0 0 {name=l114 sig_type=std_logic lab=TCB0}
 C {lab_pin.sym} 2220 1030 0 0 {name=l115 sig_type=std_logic lab=MA0}
 C {lab_pin.sym} 2220 1000 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {tap mux, tree of transmission gates} 2160 1050 0 0 0.2 0.2 {}
+T {8:1 tap mux, a tree of transmission gates decoded by TC0..TC2} 2160 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPA0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l117 sig_type=std_logic lab=T0}
 C {lab_pin.sym} -20 1200 0 0 {name=l118 sig_type=std_logic lab=TC0}
@@ -317,176 +317,176 @@ C {lab_pin.sym} 420 1570 0 0 {name=l221 sig_type=std_logic lab=MB1}
 C {lab_pin.sym} 380 1600 0 0 {name=l222 sig_type=std_logic lab=TCB2}
 C {lab_pin.sym} 420 1630 0 0 {name=l223 sig_type=std_logic lab=VTAP}
 C {lab_pin.sym} 420 1600 0 0 {name=l224 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=RD1 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=RD1 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1570 0 0 {name=l225 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 600 1630 0 0 {name=l226 sig_type=std_logic lab=DBOT}
-T {divider unit, also the 20 uA bleeder} 560 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1600 0 0 {name=RD2 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider unit, also the 30 uA bleeder that pulls VWWL down on a falling code} 560 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1600 0 0 {name=RD2 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1570 0 0 {name=l227 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 800 1630 0 0 {name=l228 sig_type=std_logic lab=D1}
-C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=RD3 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=RD3 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1570 0 0 {name=l229 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 1000 1630 0 0 {name=l230 sig_type=std_logic lab=D2}
-C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=RD4 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=RD4 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1570 0 0 {name=l231 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1200 1630 0 0 {name=l232 sig_type=std_logic lab=D3}
-C {sg13g2_pr/rppd.sym} 1400 1600 0 0 {name=RD5 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1600 0 0 {name=RD5 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1570 0 0 {name=l233 sig_type=std_logic lab=D5}
 C {lab_pin.sym} 1400 1630 0 0 {name=l234 sig_type=std_logic lab=D4}
-C {sg13g2_pr/rppd.sym} 1600 1600 0 0 {name=RD6 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1600 0 0 {name=RD6 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1570 0 0 {name=l235 sig_type=std_logic lab=D6}
 C {lab_pin.sym} 1600 1630 0 0 {name=l236 sig_type=std_logic lab=D5}
-C {sg13g2_pr/rppd.sym} 1800 1600 0 0 {name=RD7 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1600 0 0 {name=RD7 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1570 0 0 {name=l237 sig_type=std_logic lab=D7}
 C {lab_pin.sym} 1800 1630 0 0 {name=l238 sig_type=std_logic lab=D6}
-C {sg13g2_pr/rppd.sym} 2000 1600 0 0 {name=RD8 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 1600 0 0 {name=RD8 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1570 0 0 {name=l239 sig_type=std_logic lab=D8}
 C {lab_pin.sym} 2000 1630 0 0 {name=l240 sig_type=std_logic lab=D7}
-C {sg13g2_pr/rppd.sym} 2200 1600 0 0 {name=RD9 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 1600 0 0 {name=RD9 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1570 0 0 {name=l241 sig_type=std_logic lab=D9}
 C {lab_pin.sym} 2200 1630 0 0 {name=l242 sig_type=std_logic lab=D8}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RD10 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RD10 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l243 sig_type=std_logic lab=D10}
 C {lab_pin.sym} 0 1830 0 0 {name=l244 sig_type=std_logic lab=D9}
-C {sg13g2_pr/rppd.sym} 200 1800 0 0 {name=RD11 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1800 0 0 {name=RD11 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1770 0 0 {name=l245 sig_type=std_logic lab=D11}
 C {lab_pin.sym} 200 1830 0 0 {name=l246 sig_type=std_logic lab=D10}
-C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=RD12 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=RD12 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1770 0 0 {name=l247 sig_type=std_logic lab=D12}
 C {lab_pin.sym} 400 1830 0 0 {name=l248 sig_type=std_logic lab=D11}
-C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RD13 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RD13 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1770 0 0 {name=l249 sig_type=std_logic lab=D13}
 C {lab_pin.sym} 600 1830 0 0 {name=l250 sig_type=std_logic lab=D12}
-C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=RD14 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=RD14 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1770 0 0 {name=l251 sig_type=std_logic lab=D14}
 C {lab_pin.sym} 800 1830 0 0 {name=l252 sig_type=std_logic lab=D13}
-C {sg13g2_pr/rppd.sym} 1000 1800 0 0 {name=RD15 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1800 0 0 {name=RD15 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1770 0 0 {name=l253 sig_type=std_logic lab=D15}
 C {lab_pin.sym} 1000 1830 0 0 {name=l254 sig_type=std_logic lab=D14}
-C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RD16 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RD16 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1770 0 0 {name=l255 sig_type=std_logic lab=D16}
 C {lab_pin.sym} 1200 1830 0 0 {name=l256 sig_type=std_logic lab=D15}
-C {sg13g2_pr/rppd.sym} 1400 1800 0 0 {name=RD17 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1800 0 0 {name=RD17 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1770 0 0 {name=l257 sig_type=std_logic lab=D17}
 C {lab_pin.sym} 1400 1830 0 0 {name=l258 sig_type=std_logic lab=D16}
-C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=RD18 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=RD18 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1770 0 0 {name=l259 sig_type=std_logic lab=D18}
 C {lab_pin.sym} 1600 1830 0 0 {name=l260 sig_type=std_logic lab=D17}
-C {sg13g2_pr/rppd.sym} 1800 1800 0 0 {name=RD19 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1800 0 0 {name=RD19 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1770 0 0 {name=l261 sig_type=std_logic lab=D19}
 C {lab_pin.sym} 1800 1830 0 0 {name=l262 sig_type=std_logic lab=D18}
-C {sg13g2_pr/rppd.sym} 2000 1800 0 0 {name=RD20 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 1800 0 0 {name=RD20 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1770 0 0 {name=l263 sig_type=std_logic lab=D20}
 C {lab_pin.sym} 2000 1830 0 0 {name=l264 sig_type=std_logic lab=D19}
-C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=RD21 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=RD21 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1770 0 0 {name=l265 sig_type=std_logic lab=D21}
 C {lab_pin.sym} 2200 1830 0 0 {name=l266 sig_type=std_logic lab=D20}
-C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RD22 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RD22 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1970 0 0 {name=l267 sig_type=std_logic lab=D22}
 C {lab_pin.sym} 0 2030 0 0 {name=l268 sig_type=std_logic lab=D21}
-C {sg13g2_pr/rppd.sym} 200 2000 0 0 {name=RD23 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 2000 0 0 {name=RD23 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1970 0 0 {name=l269 sig_type=std_logic lab=D23}
 C {lab_pin.sym} 200 2030 0 0 {name=l270 sig_type=std_logic lab=D22}
-C {sg13g2_pr/rppd.sym} 400 2000 0 0 {name=RD24 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 2000 0 0 {name=RD24 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1970 0 0 {name=l271 sig_type=std_logic lab=D24}
 C {lab_pin.sym} 400 2030 0 0 {name=l272 sig_type=std_logic lab=D23}
-C {sg13g2_pr/rppd.sym} 600 2000 0 0 {name=RD25 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2000 0 0 {name=RD25 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1970 0 0 {name=l273 sig_type=std_logic lab=D25}
 C {lab_pin.sym} 600 2030 0 0 {name=l274 sig_type=std_logic lab=D24}
-C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=RD26 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=RD26 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1970 0 0 {name=l275 sig_type=std_logic lab=D26}
 C {lab_pin.sym} 800 2030 0 0 {name=l276 sig_type=std_logic lab=D25}
-C {sg13g2_pr/rppd.sym} 1000 2000 0 0 {name=RD27 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2000 0 0 {name=RD27 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1970 0 0 {name=l277 sig_type=std_logic lab=D27}
 C {lab_pin.sym} 1000 2030 0 0 {name=l278 sig_type=std_logic lab=D26}
-C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=RD28 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=RD28 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1970 0 0 {name=l279 sig_type=std_logic lab=D28}
 C {lab_pin.sym} 1200 2030 0 0 {name=l280 sig_type=std_logic lab=D27}
-C {sg13g2_pr/rppd.sym} 1400 2000 0 0 {name=RD29 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 2000 0 0 {name=RD29 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1970 0 0 {name=l281 sig_type=std_logic lab=D29}
 C {lab_pin.sym} 1400 2030 0 0 {name=l282 sig_type=std_logic lab=D28}
-C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=RD30 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=RD30 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1970 0 0 {name=l283 sig_type=std_logic lab=D30}
 C {lab_pin.sym} 1600 2030 0 0 {name=l284 sig_type=std_logic lab=D29}
-C {sg13g2_pr/rppd.sym} 1800 2000 0 0 {name=RD31 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 2000 0 0 {name=RD31 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1970 0 0 {name=l285 sig_type=std_logic lab=D31}
 C {lab_pin.sym} 1800 2030 0 0 {name=l286 sig_type=std_logic lab=D30}
-C {sg13g2_pr/rppd.sym} 2000 2000 0 0 {name=RD32 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 2000 0 0 {name=RD32 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1970 0 0 {name=l287 sig_type=std_logic lab=D32}
 C {lab_pin.sym} 2000 2030 0 0 {name=l288 sig_type=std_logic lab=D31}
-C {sg13g2_pr/rppd.sym} 2200 2000 0 0 {name=RD33 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 2000 0 0 {name=RD33 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1970 0 0 {name=l289 sig_type=std_logic lab=D33}
 C {lab_pin.sym} 2200 2030 0 0 {name=l290 sig_type=std_logic lab=D32}
-C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RD34 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RD34 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2170 0 0 {name=l291 sig_type=std_logic lab=D34}
 C {lab_pin.sym} 0 2230 0 0 {name=l292 sig_type=std_logic lab=D33}
-C {sg13g2_pr/rppd.sym} 200 2200 0 0 {name=RD35 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 2200 0 0 {name=RD35 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 2170 0 0 {name=l293 sig_type=std_logic lab=D35}
 C {lab_pin.sym} 200 2230 0 0 {name=l294 sig_type=std_logic lab=D34}
-C {sg13g2_pr/rppd.sym} 400 2200 0 0 {name=RD36 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 2200 0 0 {name=RD36 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 2170 0 0 {name=l295 sig_type=std_logic lab=D36}
 C {lab_pin.sym} 400 2230 0 0 {name=l296 sig_type=std_logic lab=D35}
-C {sg13g2_pr/rppd.sym} 600 2200 0 0 {name=RD37 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2200 0 0 {name=RD37 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2170 0 0 {name=l297 sig_type=std_logic lab=D37}
 C {lab_pin.sym} 600 2230 0 0 {name=l298 sig_type=std_logic lab=D36}
-C {sg13g2_pr/rppd.sym} 800 2200 0 0 {name=RD38 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 2200 0 0 {name=RD38 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 2170 0 0 {name=l299 sig_type=std_logic lab=D38}
 C {lab_pin.sym} 800 2230 0 0 {name=l300 sig_type=std_logic lab=D37}
-C {sg13g2_pr/rppd.sym} 1000 2200 0 0 {name=RD39 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2200 0 0 {name=RD39 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2170 0 0 {name=l301 sig_type=std_logic lab=D39}
 C {lab_pin.sym} 1000 2230 0 0 {name=l302 sig_type=std_logic lab=D38}
-C {sg13g2_pr/rppd.sym} 1200 2200 0 0 {name=RD40 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 2200 0 0 {name=RD40 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 2170 0 0 {name=l303 sig_type=std_logic lab=D40}
 C {lab_pin.sym} 1200 2230 0 0 {name=l304 sig_type=std_logic lab=D39}
-C {sg13g2_pr/rppd.sym} 1400 2200 0 0 {name=RD41 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 2200 0 0 {name=RD41 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 2170 0 0 {name=l305 sig_type=std_logic lab=D41}
 C {lab_pin.sym} 1400 2230 0 0 {name=l306 sig_type=std_logic lab=D40}
-C {sg13g2_pr/rppd.sym} 1600 2200 0 0 {name=RD42 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 2200 0 0 {name=RD42 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2170 0 0 {name=l307 sig_type=std_logic lab=D42}
 C {lab_pin.sym} 1600 2230 0 0 {name=l308 sig_type=std_logic lab=D41}
-C {sg13g2_pr/rppd.sym} 1800 2200 0 0 {name=RD43 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 2200 0 0 {name=RD43 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 2170 0 0 {name=l309 sig_type=std_logic lab=D43}
 C {lab_pin.sym} 1800 2230 0 0 {name=l310 sig_type=std_logic lab=D42}
-C {sg13g2_pr/rppd.sym} 2000 2200 0 0 {name=RD44 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 2200 0 0 {name=RD44 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2170 0 0 {name=l311 sig_type=std_logic lab=D44}
 C {lab_pin.sym} 2000 2230 0 0 {name=l312 sig_type=std_logic lab=D43}
-C {sg13g2_pr/rppd.sym} 2200 2200 0 0 {name=RD45 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 2200 0 0 {name=RD45 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 2170 0 0 {name=l313 sig_type=std_logic lab=D45}
 C {lab_pin.sym} 2200 2230 0 0 {name=l314 sig_type=std_logic lab=D44}
-C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RD46 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RD46 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l315 sig_type=std_logic lab=D46}
 C {lab_pin.sym} 0 2430 0 0 {name=l316 sig_type=std_logic lab=D45}
-C {sg13g2_pr/rppd.sym} 200 2400 0 0 {name=RD47 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 2400 0 0 {name=RD47 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 2370 0 0 {name=l317 sig_type=std_logic lab=D47}
 C {lab_pin.sym} 200 2430 0 0 {name=l318 sig_type=std_logic lab=D46}
-C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=RD48 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=RD48 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 2370 0 0 {name=l319 sig_type=std_logic lab=D48}
 C {lab_pin.sym} 400 2430 0 0 {name=l320 sig_type=std_logic lab=D47}
-C {sg13g2_pr/rppd.sym} 600 2400 0 0 {name=RD49 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2400 0 0 {name=RD49 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2370 0 0 {name=l321 sig_type=std_logic lab=D49}
 C {lab_pin.sym} 600 2430 0 0 {name=l322 sig_type=std_logic lab=D48}
-C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=RD50 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=RD50 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 2370 0 0 {name=l323 sig_type=std_logic lab=FBD}
 C {lab_pin.sym} 800 2430 0 0 {name=l324 sig_type=std_logic lab=D49}
-C {sg13g2_pr/rppd.sym} 1000 2400 0 0 {name=RD51 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2400 0 0 {name=RD51 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2370 0 0 {name=l325 sig_type=std_logic lab=D51}
 C {lab_pin.sym} 1000 2430 0 0 {name=l326 sig_type=std_logic lab=FBD}
-C {sg13g2_pr/rppd.sym} 1200 2400 0 0 {name=RD52 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 2400 0 0 {name=RD52 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 2370 0 0 {name=l327 sig_type=std_logic lab=D52}
 C {lab_pin.sym} 1200 2430 0 0 {name=l328 sig_type=std_logic lab=D51}
-C {sg13g2_pr/rppd.sym} 1400 2400 0 0 {name=RD53 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 2400 0 0 {name=RD53 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 2370 0 0 {name=l329 sig_type=std_logic lab=D53}
 C {lab_pin.sym} 1400 2430 0 0 {name=l330 sig_type=std_logic lab=D52}
-C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=RD54 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=RD54 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2370 0 0 {name=l331 sig_type=std_logic lab=D54}
 C {lab_pin.sym} 1600 2430 0 0 {name=l332 sig_type=std_logic lab=D53}
-C {sg13g2_pr/rppd.sym} 1800 2400 0 0 {name=RD55 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 2400 0 0 {name=RD55 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 2370 0 0 {name=l333 sig_type=std_logic lab=D55}
 C {lab_pin.sym} 1800 2430 0 0 {name=l334 sig_type=std_logic lab=D54}
-C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=RD56 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=RD56 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2370 0 0 {name=l335 sig_type=std_logic lab=D56}
 C {lab_pin.sym} 2000 2430 0 0 {name=l336 sig_type=std_logic lab=D55}
-C {sg13g2_pr/rppd.sym} 2200 2400 0 0 {name=RD57 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 2400 0 0 {name=RD57 w=2e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 2370 0 0 {name=l337 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 2200 2430 0 0 {name=l338 sig_type=std_logic lab=D56}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MSWD l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -518,13 +518,13 @@ C {lab_pin.sym} 820 2570 0 0 {name=l355 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 780 2600 0 0 {name=l356 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 820 2630 0 0 {name=l357 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 2600 0 0 {name=l358 sig_type=std_logic lab=VSS}
-T {tail 5 uA, wide for low Vdsat at code 0} 760 2650 0 0 0.2 0.2 {}
+T {tail 5 uA, Vds >= 0.3 V at code 0, ss} 760 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2600 0 0 {name=M1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2570 0 0 {name=l359 sig_type=std_logic lab=OD}
 C {lab_pin.sym} 980 2600 0 0 {name=l360 sig_type=std_logic lab=FBD}
 C {lab_pin.sym} 1020 2630 0 0 {name=l361 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1020 2600 0 0 {name=l362 sig_type=std_logic lab=VSS}
-T {input pair, W.L = 8 um2 for offset} 960 2650 0 0 0.2 0.2 {}
+T {input pair, W.L = 8 um2 for offset; FBD on the diode side} 960 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=M2 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2570 0 0 {name=l363 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1180 2600 0 0 {name=l364 sig_type=std_logic lab=VTAP}
@@ -535,7 +535,7 @@ C {lab_pin.sym} 1420 2570 0 0 {name=l367 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 2600 0 0 {name=l368 sig_type=std_logic lab=OD}
 C {lab_pin.sym} 1420 2630 0 0 {name=l369 sig_type=std_logic lab=OD}
 C {lab_pin.sym} 1420 2600 0 0 {name=l370 sig_type=std_logic lab=VDD}
-T {mirror load, long for offset} 1360 2650 0 0 0.2 0.2 {}
+T {mirror load, 8 um2, wide so OD sits near PG} 1360 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2600 0 0 {name=M4 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 2570 0 0 {name=l371 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 2600 0 0 {name=l372 sig_type=std_logic lab=OD}
@@ -546,7 +546,7 @@ C {lab_pin.sym} 1820 2570 0 0 {name=l375 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 2600 0 0 {name=l376 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1820 2630 0 0 {name=l377 sig_type=std_logic lab=VWWL}
 C {lab_pin.sym} 1820 2600 0 0 {name=l378 sig_type=std_logic lab=VDD}
-T {pass, sized for 25 uA with 76 mV across it at ss} 1760 2650 0 0 0.2 0.2 {}
+T {pass, 25 uA with 76 mV across it at ss -40 C, code 7} 1760 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2600 0 0 {name=MPGUP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2570 0 0 {name=l379 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 2600 0 0 {name=l380 sig_type=std_logic lab=EN}
@@ -559,24 +559,54 @@ C {lab_pin.sym} 2180 2600 0 0 {name=l384 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2220 2630 0 0 {name=l385 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 2600 0 0 {name=l386 sig_type=std_logic lab=VSS}
 T {rail to VSS in standby} 2160 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CL0 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2770 0 0 {name=l387 sig_type=std_logic lab=VWWL}
-C {lab_pin.sym} 0 2830 0 0 {name=l388 sig_type=std_logic lab=VSS}
-T {rail reservoir, 6 pF holds a row write to 6 mV} -40 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2800 0 0 {name=CL1 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 2770 0 0 {name=l389 sig_type=std_logic lab=VWWL}
-C {lab_pin.sym} 200 2830 0 0 {name=l390 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 2800 0 0 {name=CL2 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 2770 0 0 {name=l391 sig_type=std_logic lab=VWWL}
-C {lab_pin.sym} 400 2830 0 0 {name=l392 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 2800 0 0 {name=CL3 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 2770 0 0 {name=l393 sig_type=std_logic lab=VWWL}
-C {lab_pin.sym} 600 2830 0 0 {name=l394 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 2800 0 0 {name=RZ w=1e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 2770 0 0 {name=l395 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 800 2830 0 0 {name=l396 sig_type=std_logic lab=PGZ}
-T {nulling resistor, moves the right-half-plane zero} 760 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2800 0 0 {name=CC0 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 2770 0 0 {name=l397 sig_type=std_logic lab=PGZ}
-C {lab_pin.sym} 1000 2830 0 0 {name=l398 sig_type=std_logic lab=VWWL}
-T {Miller compensation 1.5 pF} 960 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MREP l=0.13u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 0 {name=l387 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 2800 0 0 {name=l388 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 20 2830 0 0 {name=l389 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 20 2800 0 0 {name=l390 sig_type=std_logic lab=VDD}
+T {pass replica at 1/100 of its current density} -40 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2800 0 0 {name=MCL1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2770 0 0 {name=l391 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 180 2800 0 0 {name=l392 sig_type=std_logic lab=VCL}
+C {lab_pin.sym} 220 2830 0 0 {name=l393 sig_type=std_logic lab=VCL}
+C {lab_pin.sym} 220 2800 0 0 {name=l394 sig_type=std_logic lab=VDD}
+T {level shift, replica of the clamp} 160 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2800 0 0 {name=MCLB l=2u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2770 0 0 {name=l395 sig_type=std_logic lab=VCL}
+C {lab_pin.sym} 380 2800 0 0 {name=l396 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 420 2830 0 0 {name=l397 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2800 0 0 {name=l398 sig_type=std_logic lab=VSS}
+T {0.1 uA from the bias} 360 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2800 0 0 {name=MCL2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2770 0 0 {name=l399 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 580 2800 0 0 {name=l400 sig_type=std_logic lab=VCL}
+C {lab_pin.sym} 620 2830 0 0 {name=l401 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 2800 0 0 {name=l402 sig_type=std_logic lab=VDD}
+T {clamps PG near VREP, so a falling code does not leave PG at VDD} 560 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2800 0 0 {name=MCLUP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2770 0 0 {name=l403 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 2800 0 0 {name=l404 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 820 2830 0 0 {name=l405 sig_type=std_logic lab=VCL}
+C {lab_pin.sym} 820 2800 0 0 {name=l406 sig_type=std_logic lab=VDD}
+T {clamp off in standby} 760 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 2800 0 0 {name=CL0 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2770 0 0 {name=l407 sig_type=std_logic lab=VWWL}
+C {lab_pin.sym} 1000 2830 0 0 {name=l408 sig_type=std_logic lab=VSS}
+T {rail reservoir, 6 pF holds a row write to 6 mV} 960 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2800 0 0 {name=CL1 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2770 0 0 {name=l409 sig_type=std_logic lab=VWWL}
+C {lab_pin.sym} 1200 2830 0 0 {name=l410 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 2800 0 0 {name=CL2 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2770 0 0 {name=l411 sig_type=std_logic lab=VWWL}
+C {lab_pin.sym} 1400 2830 0 0 {name=l412 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1600 2800 0 0 {name=CL3 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2770 0 0 {name=l413 sig_type=std_logic lab=VWWL}
+C {lab_pin.sym} 1600 2830 0 0 {name=l414 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1800 2800 0 0 {name=RZ w=1e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2770 0 0 {name=l415 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1800 2830 0 0 {name=l416 sig_type=std_logic lab=PGZ}
+T {nulling resistor 4.2k, moves the right-half-plane zero, +12 deg} 1760 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2800 0 0 {name=CC0 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2770 0 0 {name=l417 sig_type=std_logic lab=PGZ}
+C {lab_pin.sym} 2000 2830 0 0 {name=l418 sig_type=std_logic lab=VWWL}
+T {Miller compensation 1.5 pF} 1960 2850 0 0 0.2 0.2 {}
