@@ -85,21 +85,22 @@ set code [expr {$fused < 0 ? 7 : $fused}]
 if {$mode eq "aged"} {
     set deck "* aging check\n[osamar::header]\n$includes\n.temp $temp\n"
     append deck "xcell 0 0 vdd vdd vdd q qb vdd 0 bitcell\nvsup vdd 0 $vdd\nvq q 0 [expr {$vdd / 2}]\nvqb qb 0 0\n"
-    append deck ".control\nop\nlet pu_fresh = i(vq)\nalter vq dc=$vdd\nalter vqb dc=[expr {$vdd / 2}]\nop\nlet pd_fresh = i(vqb)\n"
+    append deck ".control\nop\nprint i(vq)\nalter vq dc=$vdd\nalter vqb dc=[expr {$vdd / 2}]\nop\nprint i(vqb)\n"
     append deck [osamar::aging xcell 1]
-    append deck "alter vq dc=[expr {$vdd / 2}]\nalter vqb dc=0\nop\nlet pu_aged = i(vq)\n"
-    append deck "alter vq dc=$vdd\nalter vqb dc=[expr {$vdd / 2}]\nop\nlet pd_aged = i(vqb)\n"
-    append deck "print pu_aged/pu_fresh pd_aged/pd_fresh\n.endc\n.end\n"
+    append deck "alter vq dc=[expr {$vdd / 2}]\nalter vqb dc=0\nop\nprint i(vq)\n"
+    append deck "alter vq dc=$vdd\nalter vqb dc=[expr {$vdd / 2}]\nop\nprint i(vqb)\n.endc\n.end\n"
     set log [osamar::ngspice [write_deck [file join $dir aging.sp] $deck]]
-    set ratios [regexp -all -inline -line {^\s*p[ud]_aged/p[ud]_fresh\s*=\s*(\S+)} $log]
-    if {[llength $ratios] != 4} {
-        error "aging check printed no current ratios"
+    set currents [lmap {- value} [regexp -all -inline -line {^\s*i\(vqb?\)\s*=\s*(\S+)} $log] {set value}]
+    if {[llength $currents] != 4 || ![string is list $currents]} {
+        error "aging check printed [llength $currents] currents, not 4"
     }
-    foreach {- ratio} $ratios name {aged_pu_ratio aged_pd_ratio} {
+    lassign $currents pu_fresh pd_fresh pu_aged pd_aged
+    foreach name {pu pd} {
+        set ratio [expr {[set ${name}_aged] / [set ${name}_fresh]}]
         if {!($ratio > 0 && $ratio < 0.99)} {
-            error "$name = $ratio: the aged device's current did not fall"
+            error "aged_${name}_ratio = $ratio: the aged device's current did not fall"
         }
-        puts "$name = $ratio"
+        puts "aged_${name}_ratio = [format %.4f $ratio]"
     }
 }
 

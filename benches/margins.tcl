@@ -16,32 +16,32 @@ set trim_vdd 1.08
 # die
 # Cells with a 1 in the checkerboard share one pair of bitline sources, cells with a 0 the
 # other; each cell has its own 1 kohm driver and 20 fF of bitline, so the cells are independent.
-# Writes in cycles 1 to 3 carry the pattern, its inverse and the pattern, at levels vw1 to vw3.
+# Cycle k precharges from 20k ns and writes from 20k + 10 ns at level vw(k+1): the pattern,
+# the inverse twice and the pattern again.
 set deck "* margins: 256-cell die\n[osamar::header 1]\n$includes\n"
-append deck ".param vsup=$trim_vdd vw0=0 vw1=0.8 vw2=0.8 vw3=0.8\n.temp $temp\n"
+append deck ".param vsup=$trim_vdd vw0=0 vw1=0 vw2=0 vw3=0 vw4=0\n.temp $temp\n"
 append deck "vsup vdd 0 {vsup}\n"
-set access {}
-foreach cycle {1 2 3} {
-    lappend access [expr {20 * $cycle + 10.2}] [expr {20 * $cycle + 19.7}]
+proc window {cycle} {
+    list [expr {20 * $cycle + 10.2}] [expr {20 * $cycle + 19.7}]
 }
-proc windows {access cycles level} {
+proc low_in {cycles} {
     set changes {}
     foreach cycle $cycles {
-        lassign [lrange $access [expr {2 * ($cycle - 1)}] end] start stop
-        lappend changes $start $level $stop [expr {$level eq "0" ? "{vsup}" : 0}]
+        lassign [window $cycle] start stop
+        lappend changes $start 0 $stop {{vsup}}
     }
     return $changes
 }
 set wwl {}
-foreach cycle {1 2 3} {
-    lassign [lrange $access [expr {2 * ($cycle - 1)}] end] start stop
-    lappend wwl $start "{vw$cycle}" $stop 0
+foreach cycle {0 1 2 3} {
+    lassign [window $cycle] start stop
+    lappend wwl $start "{vw[expr {$cycle + 1}]}" $stop 0
 }
 append deck "vww ww 0 [osamar::pwl {{vw0}} [concat 0.1 0 $wwl]]\n"
-append deck "vbla bla 0 [osamar::pwl {{vsup}} [windows $access 2 0]]\n"
-append deck "vblab blab 0 [osamar::pwl {{vsup}} [windows $access {1 3} 0]]\n"
-append deck "vblb blb 0 [osamar::pwl {{vsup}} [windows $access {1 3} 0]]\n"
-append deck "vblbb blbb 0 [osamar::pwl {{vsup}} [windows $access 2 0]]\n"
+append deck "vbla bla 0 [osamar::pwl {{vsup}} [low_in {1 2}]]\n"
+append deck "vblab blab 0 [osamar::pwl {{vsup}} [low_in {0 3}]]\n"
+append deck "vblb blb 0 [osamar::pwl {{vsup}} [low_in {0 3}]]\n"
+append deck "vblbb blbb 0 [osamar::pwl {{vsup}} [low_in {1 2}]]\n"
 set pattern {}
 for {set cell 0} {$cell < 256} {incr cell} {
     set bit [osamar::checker [expr {$cell / 16}] [expr {$cell % 16}]]
@@ -64,13 +64,13 @@ close $file
 
 set session [osamar::session $path]
 
-proc run_writes {sessionName levels stop} {
+proc run_writes {sessionName levels} {
     upvar 1 $sessionName session
     set text ""
-    foreach name {vw1 vw2 vw3} level $levels {
+    foreach name {vw1 vw2 vw3 vw4} level $levels {
         append text "alterparam $name=$level\n"
     }
-    osamar::command session "${text}reset\ntran 0.1n ${stop}n 0 1n"
+    osamar::command session "${text}reset\ntran 0.1n 90n 0 1n"
 }
 
 proc cell_states {sessionName time} {
@@ -91,9 +91,9 @@ foreach side {cold hot} trim_temp {-40 85} {
     set passes {}
     for {set code 0} {$code < 8} {incr code} {
         set level [expr {(0.72 + 0.03 * $code) * $trim_vdd}]
-        run_writes session [list $level $level $level] 90
+        run_writes session [list $level $level 0 $level]
         set pass 1
-        foreach time {49 69 89} expected [list $pattern $inverse $pattern] {
+        foreach time {29 49 89} expected [list $pattern $inverse $pattern] {
             set pass [expr {$pass && [osamar::write_passed $expected [cell_states session $time] $trim_vdd]}]
         }
         lappend passes $pass
@@ -112,43 +112,40 @@ puts "fused_code = $fused"
 puts "rejected = [expr {$fused < 0}]"
 
 # fresh write margin of cell 0 at the corner's supply and temperature
-# Cell 0 holds a 0 in the pattern: cycle 2 writes it to 1 and cycle 3 back to 0, each after
-# a write at full VDD, so the level under test acts on a known state.
+# Cell 0 holds a 0 in the pattern. Each run sets it to 0 at full VDD, writes a 1 at one trial
+# level, sets it to 1 at full VDD and writes a 0 at the other, so both directions are bisected
+# at once and each trial acts on a known state.
 osamar::command session "option temp=$temp\nalterparam vsup=$vdd"
 set fused_level [expr {(0.72 + 0.03 * $code) * $vdd}]
-proc writes_at {sessionName direction level} {
+proc writes_at {sessionName level_1 level_0} {
     upvar 1 $sessionName session
     global vdd
-    if {$direction == 1} {
-        run_writes session [list $vdd $level $vdd] 70
-        return [expr {[lindex [cell_states session 69] 0] > 0.8 * $vdd}]
-    }
-    run_writes session [list $vdd $vdd $level] 90
-    return [expr {[lindex [cell_states session 89] 0] < 0.2 * $vdd}]
+    run_writes session [list $vdd $level_1 $vdd $level_0]
+    list [expr {[lindex [cell_states session 49] 0] > 0.8 * $vdd}] [expr {[lindex [cell_states session 89] 0] < 0.2 * $vdd}]
 }
-set lowest {}
-foreach direction {1 0} {
-    set low [expr {0.4 * $vdd}]
-    set high $vdd
-    if {![writes_at session $direction $high]} {
-        puts "note: cell 0 is not written to $direction even at VDD"
-        set low $high
-    } elseif {[writes_at session $direction $low]} {
-        puts "note: cell 0 is written to $direction already at 0.4 VDD"
-        set high $low
+set low [dict create 1 [expr {0.4 * $vdd}] 0 [expr {0.4 * $vdd}]]
+set high [dict create 1 $vdd 0 $vdd]
+for {set step 0} {$step < 8} {incr step} {
+    set middle [dict map {direction value} $low {expr {($value + [dict get $high $direction]) / 2}}]
+    foreach direction {1 0} passed [writes_at session [dict get $middle 1] [dict get $middle 0]] {
+        dict set [expr {$passed ? "high" : "low"}] $direction [dict get $middle $direction]
     }
-    for {set step 0} {$step < 9 && $high - $low > 1e-4} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        if {[writes_at session $direction $middle]} {
-            set high $middle
-        } else {
-            set low $middle
+}
+
+# a direction that never passed is checked at VDD itself; below 0.4 VDD the margin is only
+# under-reported
+if {[dict get $high 1] == $vdd || [dict get $high 0] == $vdd} {
+    foreach direction {1 0} passed [writes_at session $vdd $vdd] {
+        if {!$passed} {
+            puts "note: cell 0 is not written to $direction even at VDD"
         }
     }
-    puts "wwl_min_write${direction}_mv = [format %.1f [expr {$high * 1e3}]]"
-    lappend lowest $high
 }
-puts "wm_fresh_mv = [format %.2f [expr {($fused_level - [tcl::mathfunc::max {*}$lowest]) * 1e3}]]"
+foreach direction {1 0} {
+    puts "wwl_min_write${direction}_mv = [format %.1f [expr {[dict get $high $direction] * 1e3}]]"
+}
+set lowest [expr {max([dict get $high 1], [dict get $high 0])}]
+puts "wm_fresh_mv = [format %.2f [expr {($fused_level - $lowest) * 1e3}]]"
 
 # aged half-select SNM of cell 0: WWL at the fused level, both bitlines at VDD
 osamar::command session "alterparam vw0=$fused_level\nreset"

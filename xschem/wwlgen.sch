@@ -546,7 +546,7 @@ C {lab_pin.sym} 1820 2570 0 0 {name=l375 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 2600 0 0 {name=l376 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1820 2630 0 0 {name=l377 sig_type=std_logic lab=VWWL}
 C {lab_pin.sym} 1820 2600 0 0 {name=l378 sig_type=std_logic lab=VDD}
-T {pass, 25 uA with 76 mV across it at ss -40 C, code 7} 1760 2650 0 0 0.2 0.2 {}
+T {pass, 35 uA with 76 mV across it at ss -40 C, code 7} 1760 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2600 0 0 {name=MPGUP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2570 0 0 {name=l379 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 2600 0 0 {name=l380 sig_type=std_logic lab=EN}
@@ -564,7 +564,7 @@ C {lab_pin.sym} 20 2770 0 0 {name=l387 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 2800 0 0 {name=l388 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} 20 2830 0 0 {name=l389 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} 20 2800 0 0 {name=l390 sig_type=std_logic lab=VDD}
-T {pass replica at 1/100 of its current density} -40 2850 0 0 0.2 0.2 {}
+T {pass replica at about 1/150 of its current density} -40 2850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2800 0 0 {name=MCL1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2770 0 0 {name=l391 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} 180 2800 0 0 {name=l392 sig_type=std_logic lab=VCL}
