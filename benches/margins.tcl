@@ -19,7 +19,9 @@ set trim_vdd 1.08
 # Cycle k precharges from 20k ns and writes from 20k + 10 ns at level vw(k+1): the pattern,
 # the inverse twice and the pattern again.
 set deck "* margins: 256-cell die\n[osamar::header 1]\n$includes\n"
-append deck ".param vsup=$trim_vdd vw0=0 vw1=0 vw2=0 vw3=0 vw4=0\n.temp $temp\n"
+# The read stack's middle node floats in every cell that is not read, and 1 Tohm to ground
+# keeps the time step from collapsing there.
+append deck ".param vsup=$trim_vdd vw0=0 vw1=0 vw2=0 vw3=0 vw4=0\n.temp $temp\n.options rshunt=1e12\n"
 append deck "vsup vdd 0 {vsup}\n"
 proc window {cycle} {
     list [expr {20 * $cycle + 10.2}] [expr {20 * $cycle + 19.7}]

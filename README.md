@@ -1,0 +1,104 @@
+# osamar
+
+osamar is a 256-bit static RAM macro (16 rows of 16 bits) for IHP SG13G2, built from sg13_lv
+transistors on one 1.2 V supply. Its 8T cell separates the read port from the write port, and
+each row holds two bytes with their own write enables. Writing one byte half-selects the cells of
+the other byte, whose write bitlines float at VDD while the write wordline is high. The macro
+keeps those cells stable by underdriving the write wordline from a trimmed level, VWWL =
+(0.72 + 0.03 code) VDD for code 0 to 7, instead of boosting any supply. No node of the macro is
+driven above VDD.
+
+The level comes from an rppd string with eight taps, an 8:1 tap multiplexer, a five-transistor
+OTA and a PMOS pass device, with cap_cmim on the rail and a Miller capacitor across the pass
+device. A production tester finds the trim code at 1.08 V at both temperature ends and fuses the
+higher of the two lowest passing codes plus two steps. The technique follows the paper
+"NBTI/PBTI-Aware Wordline Voltage Control with No Boosted Supply for Stability Improvement of
+Half-Selected SRAM Cells" (Lee, Ho, Kong and Kim), sections II.B and II.C.
+
+## Block diagram
+
+```
+   EN TCODE[2:0] IBIAS                           CLK A[3:0] WE RE BWE[1:0] D[15:0]
+        |                                              |
+  +-----v--------+      VWWL (0.72..0.93 VDD)     +----v-------+
+  | wwlgen       |----------+-------------------->| ctrl       | input and code latches,
+  | rppd string, |          |                     |            | PCHB, WLEN, WDEN
+  | tap mux, OTA,|   +------v-------+             +----+-------+
+  | pass, cmim   |   | rowdec       | 4 to 16; WWL drivers on VWWL, RWL drivers on VDD
+  +--------------+   +------+-------+                  |
+                            | WWL[15:0] RWL[15:0]      |
+          +-----------------v--------------------------v-----+
+          | 16 x bitcol (16 bitcells each, wire loads)        |
+          +----+------------------------------------------+---+
+               | WBL, WBLB x16                            | RBL x16
+          +----v-----+                               +----v-----+
+          | wdrv x16 | precharge, byte-gated         | sense x16| precharge, skewed inverter,
+          +----------+ pull-down                     +----+-----+ keeper, Q latch
+                                                          v Q[15:0]
+```
+
+The leaf blocks are xschem schematics in `xschem/`, and the macro is hand-written SPICE in
+`spice/osamar.spice`. The row decoder, the control block, the column, the level generator and the
+start of the level generator's schematic are typed out by the scripts beside them
+(`gen_*.tcl`, `gen_wwlgen.py`), and each generated file says so.
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, the only supply |
+| CLK | in | 50 MHz; high is precharge, low is access |
+| A[3:0], WE, RE, BWE[1:0], D[15:0] | in | captured at CLK falling; set-up 1 ns, hold 0.5 ns; WE and RE are never both high |
+| Q[15:0] | out | read data, valid 5 ns after CLK falling, held until the next read's access |
+| EN | in | high enables; low is standby, with VWWL at VSS and precharge on; the first access waits 1 us after EN rises, and WE and RE must be low when it rises |
+| TCODE[2:0] | in | trim code, latched like A and followed in standby; a write waits 200 ns after a code change |
+| IBIAS | in | 5 uA into the macro from a current source |
+
+Each cycle has one access. A write with BWE[b] low leaves byte b half-selected. Byte 0 is D[7:0]
+and Q[7:0].
+
+## Results
+
+Every figure is from the schematic netlists (no layout is drawn yet), simulated in ngspice 45
+with the kit's models through `signoff`. RESULTS_TABLE
+
+## Use
+
+Set-up and the main job, the checkerboard at typical (writes the checkerboard and its inverse,
+reads both back at the fused code, and prints `bits_ok` of 768, the fused code and the power):
+
+```
+make netlist
+make typ
+```
+
+Tests, which run the Tcl tests of the project's own measurement code and then `signoff run` on
+each configuration in `signoff/`:
+
+```
+make test
+```
+
+CI runs `.ci/run`, which installs what it needs and calls `make test`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 with the kit's OSDI models | every simulation |
+| xschem 3.4 | netlists of the leaf blocks |
+| IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT` | models, xschem symbols |
+| tclsh 8.6 with tcltest | benches and tests |
+| python3 | the level generator's schematic script |
+| signoff | the project's sign-off |
+
+`signoff` is the sign-off of this project, and the project does not write its checks. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the list of open items, `signoff/pending`, which CI prints.
+
+## Status
+
+This is the first cut: the whole macro as transistors, working at the typical corner, with a
+bench for every row of the specification. What is not met or not built yet is listed, with its
+reason, in `signoff/pending`. The design review, the failures met on the way and the benches
+with their run times are in the documents Design review, Design failures and Benches.
