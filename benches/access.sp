@@ -10,7 +10,7 @@
 .include access_ic.spice
 
 .param vsup={vdd}
-.options method=gear klu
+.options method=gear klu rshunt=1e12
 
 vsup vdd 0 {vsup}
 xdut vdd 0 clk en ibias tc0 tc1 tc2 a0 a1 a2 a3 we re bwe0 bwe1

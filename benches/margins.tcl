@@ -20,8 +20,8 @@ set trim_vdd 1.08
 # the inverse twice and the pattern again.
 set deck "* margins: 256-cell die\n[osamar::header 1]\n$includes\n"
 # The read stack's middle node floats in every cell that is not read, and 1 Tohm to ground
-# keeps the time step from collapsing there.
-append deck ".param vsup=$trim_vdd vw0=0 vw1=0 vw2=0 vw3=0 vw4=0\n.temp $temp\n.options rshunt=1e12\n"
+# keeps the time step from collapsing there, as does the tighter reltol.
+append deck ".param vsup=$trim_vdd vw0=0 vw1=0 vw2=0 vw3=0 vw4=0\n.temp $temp\n.options rshunt=1e12 reltol=1e-4\n"
 append deck "vsup vdd 0 {vsup}\n"
 proc window {cycle} {
     list [expr {20 * $cycle + 10.2}] [expr {20 * $cycle + 19.7}]

@@ -68,7 +68,7 @@ proc osamar::macro_bench {vdd temp code mode} {
     set cycles [cycles]
     set count [llength $cycles]
     set stop [expr {$count * $period + 10}]
-    set text ".param vsup=$vdd\n.temp $temp\n.options method=gear klu\n"
+    set text ".param vsup=$vdd\n.temp $temp\n.options method=gear klu rshunt=1e12\n"
     append text "vsup vdd 0 {vsup}\n"
 
     # pins

@@ -38,9 +38,9 @@ Half-Selected SRAM Cells" (Lee, Ho, Kong and Kim), sections II.B and II.C.
 ```
 
 The leaf blocks are xschem schematics in `xschem/`, and the macro is hand-written SPICE in
-`spice/osamar.spice`. The row decoder, the control block, the column, the level generator and the
-start of the level generator's schematic are typed out by the scripts beside them
-(`gen_*.tcl`, `gen_wwlgen.py`), and each generated file says so.
+`spice/osamar.spice`. The schematics of the row decoder, the control block, the column and the level
+generator are typed out by the scripts beside them (`gen_*.tcl`, `gen_wwlgen.py`), and each
+generated file says so.
 
 ## Ports
 

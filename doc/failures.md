@@ -21,11 +21,12 @@ one-cell trim search of the func bench fuses lower than a real die.
 
 ## Standby leakage above the limit (open)
 Cause: with Q = 0, four devices of the cell are off with the full supply across them (M1, M4,
-M5 to WBL at VDD and M8 to RBL at VDD), 1.58 nA a bit at ff, 1.32 V, 85 C against 1.2 nA.
-Resizing the pull-up hardly moves it. Attempt 1 (schematic, leak bench): 1.58 nA. Letting RBL
-float in standby gave 1.15 nA in a scratch run, but it needs a separate read precharge in
-standby and leaves the sense inverter at mid-rail, so it is not taken yet. The row stays in
-signoff/pending.
+M5 to WBL at VDD and M8 to RBL at VDD), 1.58 nA a bit at ff, 1.32 V, 85 C against 1.2 nA. Three
+attempts are recorded under runs/leakage: the first cut (1.58 nA), bitlines floating in
+standby (1.28 nA, and the keeper holds RBL at VDD anyway), and sizing of the 8T cell (best
+1.52 nA with the read port reordered). Only stacking cuts the off current (two off NMOS in
+series leak 0.12 nA against 0.43 nA), and that needs a ninth transistor or more, which the 8T
+cell does not have. The row stays in signoff/pending.
 
 ## Control operating point failed at ss
 Cause: the first phase generator fed PCHB and WLEN/WDEN back into each other, a DC loop with an
@@ -48,3 +49,44 @@ Fix: seven significant digits.
 Cause: ngspice's reset reloads the circuit, which keeps the mismatch draws but drops every
 alter, so a DELVTO shift applied before a reset is gone. Fix: the margins bench applies the
 aging after its last reset and sets each aged device to its drawn value plus 30 mV.
+
+## OTA input pair in triode at ss, code 7
+Cause: with a 20 um pass device the pass gate sat at 0.51 V against a tail at 0.48 V, and the
+pair's offset grew to 4 mV. Fix: a 100 um pass device, which lifts the gate to about 0.57 V.
+
+## Systematic offset at ff, 85 C
+Cause: the pass gate sat 0.12 V above the mirror's diode, and the pair's output conductance stays
+high even at L = 2 to 4 um, so the offset was about 7 mV. Fix: a wide mirror (W/L = 32), which
+puts the diode near the pass gate; the static error is within 4 mV.
+
+## Phase margin of 55 deg at ss, code 0
+Cause: a non-dominant pole of the large 24/1 um mirror and the right-half-plane zero of the
+Miller capacitor. Fix: a 16/0.5 um mirror and a 4.2 kohm rppd nulling resistor in series with
+the Miller capacitor.
+
+## Slow downward code step
+Cause: on a falling code the pass gate rails at VDD while only the divider pulls VWWL down, and
+the Miller capacitor must then be recharged by 5 uA through about 0.5 V, so VWWL undershot by
+34 mV and the 7 to 0 step took 187 to 196 ns at ss, which left 13 to 17 mV of error at t_code.
+Fix: a clamp that holds the pass gate near VDD less the Vsg of a replica of the pass device at
+about 1/150 of its current density (0.1 uA), and a divider current of 30 uA instead of 20 uA.
+The 7 to 0 step settles in 94 ns at ss. The larger bleeder costs about 12 uW.
+
+## Integer division in the phase-margin interpolation
+Cause: Tcl's expr divided two integers, so a crossing between two points was placed on one of
+them. The test with several crossings caught it. Fix: floating-point division.
+
+## Average of a difference in ngspice
+Cause: `meas tran ... avg v(a)-v(b)` fails with "no such vector". Fix: the deck builds the
+difference with `let` and measures that vector.
+
+## Floating bitline in the die deck
+Cause: the 256-cell die of the margins bench named one source node differently from the node
+that half of the cells' WBLB resistors used, so those WBLB floated and no code wrote a 1.
+Fix: the node names agree.
+
+## Floating read-stack node stopped a mismatch sample
+Cause: in a cell that is not read, the node between the read driver and the read access device
+floats whenever both are off, and in one mismatch sample ngspice stopped there with a time step
+too small. Fix: 1 Tohm from every node to ground (rshunt) in the margins, func and access decks,
+which adds about 1 pA a node.
