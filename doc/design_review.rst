@@ -5,7 +5,7 @@ The plan of osamar was reviewed before design work by reviewers who had no part 
 only the requirements and the plan. Each finding below was worked as a concrete case, the plan
 was fixed, and no limit of the specification was eased. The last column names the test or run
 that covers the finding, or the stage that will bring it. Bench names are those of
-``signoff/osamar.toml``.
+the project's sign-off configuration.
 
 First review
 ------------
@@ -56,14 +56,16 @@ First review
      - The pass gate and VWWL are both high impedance, and the uncompensated loop has under 10 deg
        of phase margin.
      - serious
-     - Miller cap_cmim from the pass gate to VWWL and a 20 uA bleeder.
+     - Miller cap_cmim from the pass gate to VWWL with a nulling rppd, and a bleeder (30 uA in
+       the first cut).
      - ``loop`` bench, idle and full write load, every corner (row ``loop_phase_margin``);
        ``tests/phase.test``.
    * - L2
      - At fs, 1.08 V, code 7 asks for 1.0 V, and an OTA with inputs at 1.0 V cannot pull the pass
        gate low enough.
      - serious
-     - Feedback divider b, so that the string taps and OTA inputs sit at b times the level.
+     - Feedback divider b of matched rppd units, so that the string taps and OTA inputs sit at b
+       times the level.
      - ``wwl`` bench at every corner, code 7 included (``err_mv``, ``pass_vsg_c7``).
    * - L3
      - A downward code step leaves VWWL high, because only the bleeder discharges it, and a code
@@ -82,7 +84,7 @@ First review
        under-reported silently.
      - moderate
      - Record the shares of dies with c0 = 0, with c0 >= 6 and rejected, per corner.
-     - ``make mc`` (not built yet; listed in ``signoff/pending``). The ``margins`` bench prints
+     - ``make mc`` (not built yet; listed as an open item). The ``margins`` bench prints
        ``c0_cold``, ``c0_hot`` and ``rejected`` for every sample meanwhile.
    * - B1
      - Ten whole-macro runs, 60 margin samples and 40 level samples exceed the 30 minute CI
@@ -91,8 +93,8 @@ First review
      - ``func`` and ``access`` start from an operating point with the cells set by ``.ic``, one
        cell stands for a corner die in the ``func`` trim search, the die search stops at the first
        passing code, the time step is limited only near edges.
-     - Bench times in ``doc/benches.rst`` and the CI time in the README. No corner, sample or row
-       is dropped.
+     - The run times in the Benches document and the CI time in the README. No corner, sample or
+       row is dropped.
    * - B2
      - A mean - 3 sigma HS-SNM estimated from 12 samples spreads by about 14 mV, so a 10 mV design
        margin fails one seed in four.
@@ -107,7 +109,7 @@ First review
      - serious
      - b = 50/57 (0.877), chosen at ss, -40 C for both code ends.
      - ``wwl`` bench at every corner prints ``tail_vds_c0``, ``tail_vds_c7``, ``pass_vsg_c0`` and
-       ``pass_vsg_c7``; the crossing runs are not done yet (listed in ``signoff/pending``).
+       ``pass_vsg_c7``; the crossing runs are not done yet (listed as an open item).
 
 Second review
 -------------
@@ -136,7 +138,9 @@ bench that shows it.
      - A downward step from code 7 to 0 is discharged by the divider alone while the pass gate
        has gone to VDD, so VWWL is still high at t_code.
      - serious
-     - Measured on the steps 7 to 0 and 7 to 4 under the same error limit.
+     - A clamp holds the pass gate near VDD less a replica's Vsg, and the bleeder carries 30 uA,
+       so the 7 to 0 step settles in 94 ns at ss. The steps 7 to 0 and 7 to 4 are held to the
+       same error limit.
      - ``wwl`` bench (``err_mv`` includes the downward steps).
    * - R3
      - A leakage deck that floats the bitlines or reads only the VDD pin leaves out the current
@@ -144,7 +148,7 @@ bench that shows it.
      - moderate
      - Standby is precharge on. The leak deck holds WBL, WBLB and RBL at VDD, adds their currents
        to the VDD pin's and prints the worse uniform data state.
-     - ``leak`` bench.
+     - ``leak`` bench. The row is still missed (1.58 nA against 1.2 nA) and is an open item.
    * - R4
      - Cells set by ``.ic`` to the checkerboard make the first pass a no-op, which hides a failing
        aged write and leaves cell flips out of the power window.
