@@ -60,7 +60,34 @@ and Q[7:0].
 ## Results
 
 Every figure is from the schematic netlists (no layout is drawn yet), simulated in ngspice 45
-with the kit's models through `signoff`. RESULTS_TABLE
+with the kit's models through `signoff`. The run is
+the CI run of `.ci/run` (`make test`, then `signoff run signoff/osamar.toml`) on a clean clone
+of commit feca4c4, 2026-12-24, which ended in SIGNOFF OPEN.
+
+| figure | limit | result | corner | netlist |
+|---|---|---|---|---|
+| checkerboard and inverse, bits read right (func) | 768 | 768 | tt, ss, ff, sf, fs | schematic, transistors |
+| the same, aged +30 mV (func_aged) | 768 | 768 | tt, ss, ff, sf, fs | schematic, transistors |
+| fused code of the func trim search (one cell) | | 2 at tt, ff, fs; 4 at ss, sf | each | schematic |
+| read access, RWL 50 % to Q 50 % | at most 5 ns | 0.66 ns | ss | schematic, transistors |
+| aged half-select SNM, mean - 3 sigma of 12 dies | at least 30 mV | 182.6 mV (worst corner ff) | every corner | schematic, mismatch |
+| the same at 1.08 V (stretch) | at least 60 mV | 188.6 mV (worst corner fs) | ss, sf, fs | schematic, mismatch |
+| fresh write margin, mean - 3 sigma of 12 dies | at least 30 mV | 70.4 mV (worst corner ss) | every corner | schematic, mismatch |
+| VWWL error, mean + 3 sigma of 8 samples | at most 20 mV | 11.2 mV (worst corner ff) | every corner | schematic, mismatch |
+| loop phase margin, worst of idle and write load | at least 45 deg | 74.8 deg (worst corner fs) | every corner | schematic |
+| standby leakage per bit (column / 16) | at most 1.2 nA | 1.58 nA, missed and open | ff | schematic |
+| average power, writes and reads alternating | at most 250 uW | 110.2 uW | tt | schematic, transistors |
+| VWWL 1 us after EN with CLK parked low (project's row) | at most 20 mV | 3.7 mV (worst corner ss) | every corner | schematic |
+| model against extracted column, sequencer, flow | | not built yet, open | | |
+
+Per corner, the mean write margin of the dies ranges from 127 mV (ss) to 296 mV (ff) and the
+mean aged half-select SNM from 225 mV (ff) to 283 mV (ss), in the same run. The leakage row
+counts the column alone; in a scratch run the write drivers and sense stages added about
+0.8 nA a bit in standby, and the bias current of the bench flows in standby unless the bench
+stops it. The whole CI run took 78 minutes on 8 cores, against a target of 30. The time goes to
+the 60 mismatch dies of the margins bench (each a 256-cell die searched at two temperatures),
+the ten 96-cycle runs of the whole macro (14 to 18 minutes each) and the 40 samples of the wwl
+bench; no corner, sample or row is left out to shorten it.
 
 ## Use
 

@@ -85,8 +85,11 @@ Cause: the 256-cell die of the margins bench named one source node differently f
 that half of the cells' WBLB resistors used, so those WBLB floated and no code wrote a 1.
 Fix: the node names agree.
 
-## Floating read-stack node stopped a mismatch sample
+## Time step collapsed in mismatch samples of the die
 Cause: in a cell that is not read, the node between the read driver and the read access device
-floats whenever both are off, and in one mismatch sample ngspice stopped there with a time step
-too small. Fix: 1 Tohm from every node to ground (rshunt) in the margins, func and access decks,
-which adds about 1 pA a node.
+floats whenever both are off, and ngspice stopped there with a time step too small in one
+sample. 1 Tohm from every node to ground (rshunt) was not enough: in the first whole run, 12 of
+60 die samples stopped the same way on storage or read-stack nodes at the start of a write.
+Fix: rshunt of 1 Tohm and reltol = 1e-4 in the die deck, as the kit's models often need. The
+six failed samples that were run again with the same draws all finished. The func and access
+decks carry the same rshunt.
