@@ -92,5 +92,4 @@ sample. 1 Tohm from every node to ground (rshunt) was not enough: in the first w
 60 die samples stopped the same way on storage or read-stack nodes at the start of a write.
 Fix: rshunt of 1 Tohm and reltol = 1e-4 in the die deck, as the kit's models often need. The
 six failed samples that were run again with the same draws all finished, and so did all 60 in
-the CI run. The func and access
-decks carry the same rshunt.
+the CI run. The func and access decks carry the same rshunt.
