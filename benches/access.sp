@@ -1,4 +1,4 @@
-* access: write 0 into row 15, read it back, RWL15 rising to each Q falling
+* access: write 0 into row 15, read it back, RWL15 rising and CLK falling to each Q falling
 
 .include ../build/netlist/bitcol.spice
 .include ../build/netlist/rowdec.spice
@@ -82,10 +82,11 @@ xqn14 qn14 q14 0 0 sg13_lv_nmos w=0.15u l=0.13u
 xqp15 qn15 q15 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn15 qn15 q15 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
-.save v(xdut.rwl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
+.save v(clk) v(xdut.rwl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 + v(q12) v(q13) v(q14) v(q15) v(xdut.xcol0.q15)
 .tran 0.1n 40n 0 0.5n
 
+.meas tran t_clk when v(clk)='vsup/2' fall=1 from=20n
 .meas tran t_rwl when v(xdut.rwl15)='vsup/2' rise=1 from=20n
 .meas tran t_q0 when v(q0)='vsup/2' fall=1 from=20n
 .meas tran t_q1 when v(q1)='vsup/2' fall=1 from=20n
@@ -106,4 +107,5 @@ xqn15 qn15 q15 0 0 sg13_lv_nmos w=0.15u l=0.13u
 .meas tran q15_written find v(xdut.xcol0.q15) at=29n
 .meas tran t_slowest param='max(max(max(max(t_q0,t_q1),max(t_q2,t_q3)),max(max(t_q4,t_q5),max(t_q6,t_q7))),max(max(max(t_q8,t_q9),max(t_q10,t_q11)),max(max(t_q12,t_q13),max(t_q14,t_q15))))'
 .meas tran t_access_ns param='(t_slowest - t_rwl) * 1e9'
+.meas tran t_clk_q_ns param='(t_slowest - t_clk) * 1e9'
 .end

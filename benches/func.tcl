@@ -23,6 +23,19 @@ proc write_deck {path text} {
     return $path
 }
 
+# the four aged devices of two cells, read back after the alter; delvto is zero in a corner run
+proc check_aged {log where} {
+    set shifts [regexp -all -inline -line {delvto\]\s*=\s*(\S+)} $log]
+    if {[llength $shifts] != 8} {
+        error "$where: [expr {[llength $shifts] / 2}] aged delvto values printed, not 4"
+    }
+    foreach {- value} $shifts {
+        if {![string is double -strict $value] || abs($value - 0.03) > 1e-9} {
+            error "$where: an aged device has delvto = $value, not 0.03"
+        }
+    }
+}
+
 # trim search
 # Row 0 of a column is written through the real write driver with a WWL pulse at each
 # code's level: 1, 0, 1 from a stored 0, so both directions are written at every code.
@@ -79,29 +92,65 @@ foreach side {cold hot} trim_temp {-40 85} {
 set fused [osamar::fused_code [dict get $c0 cold] [dict get $c0 hot]]
 puts "c0_cold = [dict get $c0 cold]"
 puts "c0_hot = [dict get $c0 hot]"
-set code [expr {$fused < 0 ? 7 : $fused}]
+puts "fused_code = $fused"
 
-# aged devices must carry less current than fresh ones
+# A rejected die fails the checkerboard here, because a tester would never ship it, and
+# running it at code 7 instead could still read every bit right.
+if {$fused < 0} {
+    puts "rejected = 1"
+    puts "bits_ok = 0"
+    exit 0
+}
+set code $fused
+
+# aged devices must carry less current than fresh ones, for both stored values
+# Each cell's ON pull-up is measured with its storage node at VDD/2 and the other node held
+# so that only that device conducts, and likewise its ON pull-down.
 if {$mode eq "aged"} {
-    set deck "* aging check\n[osamar::header]\n$includes\n.temp $temp\n"
-    append deck "xcell 0 0 vdd vdd vdd q qb vdd 0 bitcell\nvsup vdd 0 $vdd\nvq q 0 [expr {$vdd / 2}]\nvqb qb 0 0\n"
-    append deck ".control\nop\nprint i(vq)\nalter vq dc=$vdd\nalter vqb dc=[expr {$vdd / 2}]\nop\nprint i(vqb)\n"
-    append deck [osamar::aging xcell 1]
-    append deck "alter vq dc=[expr {$vdd / 2}]\nalter vqb dc=0\nop\nprint i(vq)\n"
-    append deck "alter vq dc=$vdd\nalter vqb dc=[expr {$vdd / 2}]\nop\nprint i(vqb)\n.endc\n.end\n"
-    set log [osamar::ngspice [write_deck [file join $dir aging.sp] $deck]]
-    set currents [lmap {- value} [regexp -all -inline -line {^\s*i\(vqb?\)\s*=\s*(\S+)} $log] {set value}]
-    if {[llength $currents] != 4 || ![string is list $currents]} {
-        error "aging check printed [llength $currents] currents, not 4"
+    set half [expr {$vdd / 2}]
+    set deck "* aging check\n[osamar::header]\n$includes\n.temp $temp\nvsup vdd 0 $vdd\n"
+    foreach stored {1 0} {
+        append deck "xcell$stored 0 0 vdd vdd vdd q$stored qb$stored vdd 0 bitcell\n"
+        append deck "vq$stored q$stored 0 0\nvqb$stored qb$stored 0 0\n"
     }
-    lassign $currents pu_fresh pd_fresh pu_aged pd_aged
-    foreach name {pu pd} {
-        set ratio [expr {[set ${name}_aged] / [set ${name}_fresh]}]
-        if {!($ratio > 0 && $ratio < 0.99)} {
-            error "aged_${name}_ratio = $ratio: the aged device's current did not fall"
+    # pull-up: the high node at VDD/2 with the low node at 0; pull-down: the low node at
+    # VDD/2 with the high node at VDD
+    set probes {
+        1 pu vq1 {vq1 half vqb1 0}
+        1 pd vqb1 {vq1 vdd vqb1 half}
+        0 pu vqb0 {vqb0 half vq0 0}
+        0 pd vq0 {vqb0 vdd vq0 half}
+    }
+    set text ""
+    foreach state {fresh aged} {
+        if {$state eq "aged"} {
+            append text [osamar::aging xcell1 1] [osamar::aging xcell0 0]
         }
-        puts "aged_${name}_ratio = [format %.4f $ratio]"
+        foreach {stored device source levels} $probes {
+            foreach {name level} $levels {
+                append text "alter $name dc=[expr {$level eq "half" ? $half : ($level eq "vdd" ? $vdd : 0)}]\n"
+            }
+            append text "op\nlet i_${state}_${device}_q$stored = abs(i($source))\nprint i_${state}_${device}_q$stored\n"
+        }
     }
+    foreach {stored devices} {1 {xm1 pmos xm4 nmos} 0 {xm3 pmos xm2 nmos}} {
+        foreach {device type} $devices {
+            append text "print @n.xcell$stored.$device.nsg13_lv_$type\[delvto\]\n"
+        }
+    }
+    append deck ".control\n$text.endc\n.end\n"
+    set log [osamar::ngspice [write_deck [file join $dir aging.sp] $deck]]
+    set values [osamar::values $log]
+    foreach stored {1 0} {
+        foreach device {pu pd} {
+            set ratio [expr {[osamar::need $values i_aged_${device}_q$stored] / [osamar::need $values i_fresh_${device}_q$stored]}]
+            if {!($ratio > 0 && $ratio < 0.99)} {
+                error "aged_${device}_q${stored}_ratio = $ratio: the aged device's current did not fall"
+            }
+            puts "aged_${device}_q${stored}_ratio = [format %.4f $ratio]"
+        }
+    }
+    check_aged $log "aging check"
 }
 
 # whole macro
@@ -111,10 +160,14 @@ append deck [osamar::macro_bench $vdd $temp $code $mode]
 set log [osamar::ngspice [write_deck [file join $dir macro.sp] $deck]]
 set values [osamar::values $log]
 
+# the macro's own aged devices, one cell of each stored value
+if {$mode eq "aged"} {
+    check_aged $log macro
+}
+
 set result [osamar::score $values $vdd]
 foreach miss [lrange [dict get $result misses] 0 9] {
     puts "miss: $miss"
 }
 puts "bits_ok = [dict get $result bits_ok]"
-puts "fused_code = $fused"
 puts "power_uw = [format %.2f [expr {-[osamar::need $values ivdd_p1] * $vdd * 1e6}]]"

@@ -145,6 +145,11 @@ proc osamar::macro_bench {vdd temp code mode} {
     append text ".control\n"
     if {$mode eq "aged"} {
         append text [aging_lines]
+        foreach {cell devices} {xcol0.x0 {xm3 pmos xm2 nmos} xcol1.x0 {xm1 pmos xm4 nmos}} {
+            foreach {device type} $devices {
+                append text "print @n.xdut.$cell.$device.nsg13_lv_$type\[delvto\]\n"
+            }
+        }
     }
     append text "tran 0.1n [format %gn $stop] 0 1n\n"
     append text "meas tran ivdd_p1 avg i(vsup) from=0 to=[format %gn [expr {32 * $period}]]\n"
