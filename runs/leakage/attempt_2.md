@@ -1,17 +1,20 @@
 # Leakage, attempt 2: bitlines floating in standby
 
-Run: scratch decks of one column with its own write driver and sense stage, precharge off
-(PCHB at VDD), WEN, WWL and RWL at 0, transients of up to 300 us until the bitlines settled, at ff,
-1.32 V, 85 C, schematic netlists. The figure is the column's VDD pin plus what the off precharge
-devices and the keeper feed into the bitlines, per bit.
+Deck: `attempt_2.sp`, run by `tclsh runs/leakage/run.tcl attempt_2` on 2026-12-24 at ff, 1.32 V,
+85 C, schematic netlists. One column with its own write driver and sense stage of the first cut,
+WEN, D, QLE, WWL and RWL at 0, a 300 us transient averaged over its last 50 us. The figure is the
+column's VDD pin plus what flows into WBL, WBLB and RBL from the write driver and the sense stage,
+per bit.
 
 | case | Q = 1 | Q = 0 |
 |---|---|---|
-| WBL, WBLB and RBL precharge off | 0.94 nA | 1.28 nA |
-| RBL precharge off only | 1.25 nA | 1.58 nA |
+| every precharge off (PCHB at VDD) | 0.94 nA | 1.16 nA |
+| read precharge off only | 1.25 nA | 1.45 nA |
 
-The keeper holds RBL at VDD, so the read port keeps its full leakage unless the sense input is
-gated as well; with the keeper forced off, RBL settles mid-rail and the sense inverter draws
-13.6 uA a column. With all bitlines floating, WBL of a Q = 0 column settles at 55 mV and the
-pull-up and pull-down of the latch remain. Missed by 0.08 nA, and it would need a precharge
-signal that is off in standby while the input latches stay transparent.
+The keeper of the first-cut sense stage holds RBL at VDD with the precharge off, so the read port
+keeps its leakage. This deck was written again for the record after the first cut, and its
+figures replace those of the first cut's scratch decks (1.28 nA and 1.58 nA for Q = 0), which
+were not kept. Every precharge off meets the row in this deck, but the first cut had no standby
+signal that turns the precharge off while the input latches stay transparent, and its keeper
+still holds RBL high. The standby state of the architecture (precharge off, RBL held at VSS)
+follows from it.
