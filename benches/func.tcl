@@ -23,23 +23,10 @@ proc write_deck {path text} {
     return $path
 }
 
-# the four aged devices of two cells, read back after the alter; delvto is zero in a corner run
-proc check_aged {log where} {
-    set shifts [regexp -all -inline -line {delvto\]\s*=\s*(\S+)} $log]
-    if {[llength $shifts] != 8} {
-        error "$where: [expr {[llength $shifts] / 2}] aged delvto values printed, not 4"
-    }
-    foreach {- value} $shifts {
-        if {![string is double -strict $value] || abs($value - 0.03) > 1e-9} {
-            error "$where: an aged device has delvto = $value, not 0.03"
-        }
-    }
-}
-
 # trim search
 # Row 0 of a column is written through the real write driver with a WWL pulse at each
 # code's level: 1, 0, 1 from a stored 0, so both directions are written at every code.
-# A corner run has no mismatch, so one cell stands for the die.
+# A corner run has no mismatch, so the write-weak cell stands for the die.
 proc trim_deck {temp} {
     global includes
     set deck "* trim search on one cell at $temp C\n[osamar::header]\n$includes\n"
@@ -66,9 +53,11 @@ proc trim_deck {temp} {
     append deck "vd d_s 0 [osamar::pwl {{vsup}} {42 0 62 {{vsup}}}]\nrd d_s d 500\n"
     append deck ".ic v(xcol.q0)=0 v(xcol.qb0)=1.08\n.save v(xcol.q0)\n"
 
+    # reset drops every alter, so the write-weak shifts follow each one
     append deck ".control\n"
     for {set code 0} {$code < 8} {incr code} {
-        append deck "alterparam vww=[expr {(0.72 + 0.03 * $code) * 1.08}]\nreset\ntran 0.1n 90n 0 1n\n"
+        append deck "alterparam vww=[expr {(0.72 + 0.03 * $code) * 1.08}]\nreset\n"
+        append deck "[osamar::weak_lines xcol.x0]tran 0.1n 90n 0 1n\n"
         foreach check {1 2 3} time {49n 69n 89n} {
             append deck "meas tran q_${code}_$check find v(xcol.q0) at=$time\n"
         }
@@ -80,6 +69,7 @@ proc trim_deck {temp} {
 set c0 {}
 foreach side {cold hot} trim_temp {-40 85} {
     set log [osamar::ngspice [write_deck [file join $dir trim_$side.sp] [trim_deck $trim_temp]]]
+    osamar::check_weak $log xcol.x0
     set values [osamar::values $log]
     set passes {}
     for {set code 0} {$code < 8} {incr code} {
@@ -150,7 +140,7 @@ if {$mode eq "aged"} {
             puts "aged_${device}_q${stored}_ratio = [format %.4f $ratio]"
         }
     }
-    check_aged $log "aging check"
+    osamar::check_aged $log "aging check" {xcell1|xcell0}
 }
 
 # whole macro
@@ -162,8 +152,9 @@ set values [osamar::values $log]
 
 # the macro's own aged devices, one cell of each stored value
 if {$mode eq "aged"} {
-    check_aged $log macro
+    osamar::check_aged $log macro {xdut\.xcol0\.x0|xdut\.xcol1\.x0}
 }
+osamar::check_weak $log xdut.xcol15.x15 [expr {$mode eq "aged" ? [dict keys [osamar::aged_devices [osamar::checker 15 15]]] : {}}]
 
 set result [osamar::score $values $vdd]
 foreach miss [lrange [dict get $result misses] 0 9] {

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of osamar was reviewed before design work by reviewers who had no part in it and got
-only the requirements and the plan. Each finding below was worked as a concrete case, the plan
-was fixed, and no limit of the specification was eased. The last column names the test or run
-that covers the finding, or the stage that will bring it. Bench names are those of
-the project's sign-off configuration.
+The plan of osamar was reviewed against the specification before design work, and again after
+the first cut and after the change of the standby state. Each finding below is a concrete failing
+case. The plan was fixed for each, and no limit of the specification was eased. The last column
+names the test or run that covers the finding, or says plainly that it is still open. Bench names
+are those of the project's sign-off configuration.
 
 First review
 ------------
@@ -114,8 +114,8 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan and the specification. Each was run on the shortest
-bench that shows it.
+These cases came from the plan and the specification, each run on the shortest bench that shows
+it.
 
 .. list-table::
    :header-rows: 1

@@ -143,6 +143,7 @@ proc osamar::macro_bench {vdd temp code mode} {
 
     # run and sample every read twice: at the end of its access and late in the next precharge
     append text ".control\n"
+    set aged [expr {$mode eq "aged" ? [dict keys [aged_devices [checker 15 15]]] : {}}]
     if {$mode eq "aged"} {
         append text [aging_lines]
         foreach {cell devices} {xcol0.x0 {xm3 pmos xm2 nmos} xcol1.x0 {xm1 pmos xm4 nmos}} {
@@ -151,6 +152,7 @@ proc osamar::macro_bench {vdd temp code mode} {
             }
         }
     }
+    append text [weak_lines xdut.xcol15.x15 $aged]
     append text "tran 0.1n [format %gn $stop] 0 1n\n"
     append text "meas tran ivdd_p1 avg i(vsup) from=0 to=[format %gn [expr {32 * $period}]]\n"
     set index 0
@@ -181,9 +183,31 @@ proc osamar::aging_lines {} {
 }
 
 # the ON pull-up and ON pull-down of a cell storing q; delvto is zero in a corner run
+proc osamar::aged_devices {q} {
+    expr {$q ? {xm1 pmos xm4 nmos} : {xm3 pmos xm2 nmos}}
+}
+
+# Tcl takes nan and inf as doubles
+proc osamar::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# the four aged devices of two cells, read back after the alter; delvto is zero in a corner run
+proc osamar::check_aged {log where cells} {
+    set shifts [regexp -all -inline -line "^@n\\.(?:$cells)\\.\\S+\\\[delvto\\\]\\s*=\\s*(\\S+)" $log]
+    if {[llength $shifts] != 8} {
+        error "$where: [expr {[llength $shifts] / 2}] aged delvto values printed, not 4"
+    }
+    foreach {- value} $shifts {
+        if {![finite $value] || abs($value - 0.03) > 1e-9} {
+            error "$where: an aged device has delvto = $value, not 0.03"
+        }
+    }
+}
+
 proc osamar::aging {cell q} {
     set text ""
-    foreach {device type} [expr {$q ? {xm1 pmos xm4 nmos} : {xm3 pmos xm2 nmos}}] {
+    foreach {device type} [aged_devices $q] {
         append text "alter @n.$cell.$device.nsg13_lv_$type\[delvto\]=0.03\n"
     }
     return $text
@@ -213,4 +237,50 @@ proc osamar::score {values vdd} {
         incr index
     }
     return [dict create bits_ok $ok misses $misses]
+}
+
+# The write-weak cell stands for the worst of a die's 256 cells, since a corner run has no
+# mismatch: its write-1 path is shifted 3 sigma of the write trip along the most probable
+# direction, from the sensitivities at sf in runs/weak_cell.
+namespace eval osamar {
+    variable weak_cell {
+        xm2 nmos -0.0157 1.0028
+        xm3 pmos -0.0009 1.0008
+        xm5 nmos  0.0199 0.9979
+        xm6 nmos  0.0669 0.9867
+    }
+}
+
+# alter lines that shift a cell to the write-weak cell, on top of any aging of its devices,
+# and print lines that read every shifted value back
+proc osamar::weak_lines {cell {aged {}}} {
+    variable weak_cell
+    set text ""
+    foreach {device type delvto factuo} $weak_cell {
+        set shift [expr {$device in $aged ? $delvto + 0.03 : $delvto}]
+        set name "@n.$cell.$device.nsg13_lv_$type"
+        append text "alter $name\[delvto\]=$shift\nalter $name\[factuo\]=$factuo\n"
+        append text "print $name\[delvto\]\nprint $name\[factuo\]\n"
+    }
+    return $text
+}
+
+# fails unless the log holds every shifted value of the write-weak cell as intended
+proc osamar::check_weak {log cell {aged {}}} {
+    variable weak_cell
+    foreach {device type delvto factuo} $weak_cell {
+        set expected [dict create delvto [expr {$device in $aged ? $delvto + 0.03 : $delvto}] factuo $factuo]
+        foreach param {delvto factuo} {
+            set pattern "@n.[string map {. \\.} $cell].$device.nsg13_lv_$type\\\[$param\\\]\\s*=\\s*(\\S+)"
+            set found [regexp -all -inline -line -nocase $pattern $log]
+            if {![llength $found]} {
+                error "write-weak cell: $device $param was not read back"
+            }
+            foreach {- value} $found {
+                if {![finite $value] || abs($value - [dict get $expected $param]) > 1e-9} {
+                    error "write-weak cell: $device $param = $value, not [dict get $expected $param]"
+                }
+            }
+        }
+    }
 }
