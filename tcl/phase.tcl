@@ -11,7 +11,7 @@ namespace eval osamar {
 
     # loop gain T with T > 0 at low frequency for negative feedback; phases in degrees are
     # unwrapped here, so either a wrapped or a continuous phase can be given
-    proc phase_margin {frequency magnitude_db phase_deg} {
+    proc phase_margin {frequency magnitude_db phase_deg {low_phase_limit 60.0}} {
         set count [llength $frequency]
         if {$count < 2 || [llength $magnitude_db] != $count || [llength $phase_deg] != $count} {
             error "frequency, magnitude and phase need the same number of points (at least two)"
@@ -43,6 +43,14 @@ namespace eval osamar {
         set turns [expr {round(($first) / 360.0)}]
         set shift [expr {-360.0 * $turns}]
 
+        # A negated loop starts near 180 deg and would print 180 deg too much, so the sweep
+        # must start below the dominant pole with the phase near 0.
+        set low_phase [expr {$first + $shift}]
+        if {abs($low_phase) > $low_phase_limit} {
+            error [format "low-frequency phase of %.1f deg is not within %.0f deg of 0: not negative feedback" \
+                $low_phase $low_phase_limit]
+        }
+
         set result {}
         for {set i 1} {$i < $count} {incr i} {
             set m0 [lindex $magnitude_db [expr {$i - 1}]]
@@ -66,6 +74,37 @@ namespace eval osamar {
             error "the loop gain does not cross 0 dB"
         }
         return $result
+    }
+
+    # margins of several loop-gain files (pairs of case name and wrdata path with frequency,
+    # gain_db and gain_deg); returns each case's pm, ugf and dc_gain_db and the worst case's name
+    proc loop_cases {files} {
+        if {[llength $files] == 0 || [llength $files] % 2} {
+            error "loop cases must be pairs of a name and a file"
+        }
+        set cases [dict create]
+        set worst ""
+        foreach {name path} $files {
+            if {[dict exists $cases $name]} {
+                error "loop case $name is given twice"
+            }
+            set columns [read_columns $path]
+            foreach column {frequency gain_db gain_deg} {
+                if {![dict exists $columns $column]} {
+                    error "$path has no column $column"
+                }
+            }
+            if {[catch {phase_margin [dict get $columns frequency] [dict get $columns gain_db] \
+                    [dict get $columns gain_deg]} result]} {
+                error "loop case $name: $result"
+            }
+            dict set result dc_gain_db [lindex [dict get $columns gain_db] 0]
+            dict set cases $name $result
+            if {$worst eq "" || [dict get $result pm] < [dict get $cases $worst pm]} {
+                set worst $name
+            }
+        }
+        return [dict create cases $cases worst $worst]
     }
 
     proc phase_margin_complex {frequency real imaginary} {

@@ -134,4 +134,89 @@ namespace eval osamar {
         }
         return [dict create time [expr {$previous - $start}] settled 1]
     }
+
+    # schedule written by the wwl deck, times in ns: "step TIME FROM TO START END" for each
+    # code step and the window after it, "window 0 0 0 START END" for the code 0 window before
+    # the first step, and "enable TIME"
+    proc read_schedule {path} {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+        set channel [open $path r]
+        set lines [split [read -nonewline $channel] \n]
+        close $channel
+        set window {}
+        set enable {}
+        set steps {}
+        set last 0.0
+        foreach line $lines {
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            if {[catch {lrange $line 1 end} values]} {
+                error "$path: '$line' is garbled"
+            }
+            set sizes {window 5 step 5 enable 1}
+            set keyword [lindex $line 0]
+            if {![dict exists $sizes $keyword] || [llength $values] != [dict get $sizes $keyword]} {
+                error "$path: '$line' is garbled"
+            }
+            foreach value $values {
+                if {![is_number $value] || $value < 0} {
+                    error "$path: '$line' is garbled"
+                }
+            }
+            switch -- $keyword {
+                window {
+                    lassign $values time from to start end
+                    check_codes $path $line $from $to
+                    if {$window ne "" || $end <= $start} {
+                        error "$path: '$line' is a second window or ends before it starts"
+                    }
+                    set window [list $start $end]
+                }
+                step {
+                    lassign $values time from to start end
+                    check_codes $path $line $from $to
+                    if {$time < $last || $start < $time || $end <= $start} {
+                        error "$path: '$line' is out of order"
+                    }
+                    set last $end
+                    lappend steps [list $time $from $to $start $end]
+                }
+                enable {
+                    if {$enable ne ""} {
+                        error "$path: a second enable time"
+                    }
+                    set enable $values
+                }
+            }
+        }
+        if {$window eq "" || $enable eq "" || [llength $steps] == 0} {
+            error "$path: the code 0 window, the enable time or the steps are missing"
+        }
+        if {$enable >= [lindex $window 0] || [lindex $window 1] > [lindex $steps 0 0]} {
+            error "$path: the code 0 window must lie between the enable and the first step"
+        }
+        return [dict create window $window enable $enable steps $steps]
+    }
+
+    proc check_codes {path line args} {
+        foreach code $args {
+            if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+                error "$path: '$line' has a code outside 0 to 7"
+            }
+        }
+    }
+
+    # measured windows of a schedule as {start end label}, in s
+    proc schedule_windows {schedule} {
+        lassign [dict get $schedule window] start end
+        set windows [list [list [expr {$start * 1e-9}] [expr {$end * 1e-9}] "code 0"]]
+        foreach step [dict get $schedule steps] {
+            lassign $step time from to start end
+            lappend windows [list [expr {$start * 1e-9}] [expr {$end * 1e-9}] "$from to $to"]
+        }
+        return $windows
+    }
 }

@@ -77,4 +77,49 @@ test wwlerr-settle-never {a band still left at the end is reported unsettled} -b
     list [format %.1f [expr {[dict get $result time] * 1e9}]] [dict get $result settled]
 } -result {20.0 0}
 
+proc case_schedule {name} {
+    return [osamar::read_schedule [file join $::here cases $name]]
+}
+
+test wwlerr-schedule-known {the wwl schedule is read in order} -body {
+    set schedule [case_schedule wwlerr_schedule.txt]
+    set steps [dict get $schedule steps]
+    list [dict get $schedule enable] [dict get $schedule window] [llength $steps] [lindex $steps 0] [lindex $steps end]
+} -result {20 {940 1020} 10 {1020 0 1 1220 1300} {3540 7 4 3740 3820}}
+
+test wwlerr-schedule-windows {windows in s with their labels} -body {
+    set windows [osamar::schedule_windows [case_schedule wwlerr_schedule.txt]]
+    set first [lindex $windows 0]
+    set last [lindex $windows end]
+    list [llength $windows] [format "%.2f %.2f" [expr {[lindex $first 0] * 1e9}] [expr {[lindex $first 1] * 1e9}]] \
+        [lindex $first 2] [format "%.2f %.2f" [expr {[lindex $last 0] * 1e9}] [expr {[lindex $last 1] * 1e9}]] \
+        [lindex $last 2] [lindex $windows 8 2]
+} -result {11 {940.00 1020.00} {code 0} {3740.00 3820.00} {7 to 4} {7 to 0}}
+
+test wwlerr-schedule-missing {a missing schedule is an error} -body {
+    case_schedule wwlerr_schedule_missing.txt
+} -returnCodes error -match glob -result {cannot read*}
+
+test wwlerr-schedule-garbled {a garbled time is an error} -body {
+    case_schedule wwlerr_schedule_garbled.txt
+} -returnCodes error -match glob -result {*'step 1300 1 2 15OO 1580' is garbled}
+
+test wwlerr-schedule-no-enable {a schedule without the enable time is an error} -body {
+    case_schedule wwlerr_schedule_no_enable.txt
+} -returnCodes error -match glob -result {*missing}
+
+test wwlerr-schedule-reversed {a window that ends before it starts is an error} -body {
+    case_schedule wwlerr_schedule_reversed.txt
+} -returnCodes error -match glob -result {*'step 1580 2 3 1780 1760' is out of order}
+
+test wwlerr-schedule-code {a code outside 0 to 7 is an error} -body {
+    set path [makeFile "window 0 0 0 940 1020\nstep 1020 0 8 1220 1300\nenable 20" schedule_code.txt]
+    osamar::read_schedule $path
+} -returnCodes error -match glob -result {*code outside 0 to 7}
+
+test wwlerr-schedule-keyword {an unknown line is an error} -body {
+    set path [makeFile "window 0 0 0 940 1020\nstep 1020 0 1 1220 1300\nwait 20\nenable 20" schedule_keyword.txt]
+    osamar::read_schedule $path
+} -returnCodes error -match glob -result {*'wait 20' is garbled}
+
 cleanupTests
