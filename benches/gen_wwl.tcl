@@ -4,33 +4,44 @@ set enable_ns 20
 set enable_wait_ns 1000
 set code_wait_ns 200
 set window_ns 80
-set dwell_ns [expr {$code_wait_ns + $window_ns}]
+set short_window_ns 20
+set step_limit_ns 3
 
+# rail across 16 rows at the 2.5 um row pitch, Metal2 at the PDK's high-end 0.103 ohm/sq
+set rail_um 40.0
+set rail_width_um 1.0
+set rail_sections 4
+set rail_ohm [expr {0.103 * $rail_um / $rail_width_um}]
+
+# selected wordline, 2.0 um of Metal1 a cell at 0.135 ohm/sq
+set cell_um 2.0
+set wordline_width_um 0.16
+set cell_ohm [expr {0.135 * $cell_um / $wordline_width_um}]
+set wire_farad_per_um 0.2e-15
+
+# The error moves steadily with the code (divider ratio and OTA offset), so the largest error
+# lies at code 0 or 7. Codes 1 to 6 are written for one cycle after their step, and codes 0 and
+# 7 and the downward steps for four.
 set steps {}
-for {set code 0} {$code < 7} {incr code} {
-    lappend steps [list $code [expr {$code + 1}]]
+for {set code 0} {$code < 6} {incr code} {
+    lappend steps [list $code [expr {$code + 1}] $short_window_ns]
 }
-lappend steps {7 0} {0 7} {7 4}
+lappend steps [list 6 7 $window_ns] [list 7 0 $window_ns] [list 0 7 $window_ns] [list 7 4 $window_ns]
 
 # schedule
 set time [expr {$enable_ns + $enable_wait_ns}]
 set schedule {}
+set windows [list [list $time [expr {$time + $window_ns}]]]
+incr time $window_ns
+set changes [list {0 0}]
 foreach step $steps {
-    lassign $step from to
+    lassign $step from to length
     lappend schedule [list $time $from $to]
-    incr time $dwell_ns
+    lappend changes [list $time $to]
+    lappend windows [list [expr {$time + $code_wait_ns}] [expr {$time + $code_wait_ns + $length}]]
+    incr time [expr {$code_wait_ns + $length}]
 }
 set stop_ns $time
-set changes [list {0 0}]
-foreach entry $schedule {
-    lassign $entry start from to
-    lappend changes [list $start $to]
-}
-set windows [list [list [expr {$enable_ns + $enable_wait_ns - $window_ns}] [expr {$enable_ns + $enable_wait_ns}]]]
-foreach entry $schedule {
-    set start [lindex $entry 0]
-    lappend windows [list [expr {$start + $code_wait_ns}] [expr {$start + $dwell_ns}]]
-}
 
 set lines {}
 proc line {{text ""}} {
@@ -78,34 +89,65 @@ for {set bit 0} {$bit < 3} {incr bit} {
 }
 line
 
-line "* ctrl outputs: precharge in every high phase, access 10.3 to 19.7 ns"
-line "VPCHB pchb_s 0 PULSE(0 {vdd} 9.7n 100p 100p 10.3n 20n)"
-line "RPCHB pchb_s pchb 500"
-line "* a full-row write in every cycle of the measured windows; none during t_en or t_code,"
-line "* since the macro allows no access there"
-set points {{0 0}}
+# Precharge and data edges have no path to VWWL and only cost time steps, so they are
+# driven in the measured cycles alone, as with the clock parked in precharge between them.
+set precharge {{0 0}}
+set write {{0 0}}
+set data {}
+set level 0
+set count 0
 foreach window $windows {
     lassign $window start end
     for {set cycle $start} {$cycle < $end} {incr cycle 20} {
-        lappend points [format "%.1fn 0 %.1fn {vdd} %.1fn {vdd} %.1fn 0" \
+        lappend precharge [format "%.1fn 0 %.1fn {vdd} %.1fn {vdd} %.1fn 0" \
+            [expr {$cycle + 9.7}] [expr {$cycle + 9.8}] [expr {$cycle + 20.1}] [expr {$cycle + 20.2}]]
+        lappend write [format "%.1fn 0 %.1fn {vdd} %.1fn {vdd} %.1fn 0" \
             [expr {$cycle + 10.3}] [expr {$cycle + 10.4}] [expr {$cycle + 19.6}] [expr {$cycle + 19.7}]]
+        set next [expr {$count % 2}]
+        incr count
+        if {$next != $level} {
+            lappend data [list [expr {$cycle + 0.1}] $level [expr {$cycle + 0.2}] $next]
+            set level $next
+        }
     }
 }
-line "VWWE wwe_s 0 PWL([join $points])"
+proc levels {points low high} {
+    set text {}
+    foreach point $points {
+        lassign $point first first_level second second_level
+        lappend text [format "%.1fn %s %.1fn %s" $first [lindex [list $low $high] $first_level] \
+            $second [lindex [list $low $high] $second_level]]
+    }
+    return [join $text]
+}
+line "* ctrl outputs in the measured cycles: precharge in the high phase, a full-row write"
+line "* in the access phase (10.3 to 19.7 ns); no access during t_en or t_code"
+line "VPCHB pchb_s 0 PWL([join $precharge])"
+line "RPCHB pchb_s pchb 500"
+line "VWWE wwe_s 0 PWL([join $write])"
 line "RWWE wwe_s wwe 500"
-line "VWEN wen_s 0 PWL([join $points])"
+line "VWEN wen_s 0 PWL([join $write])"
 line "RWEN wen_s wen 500"
 line "VRWE rwe 0 0"
 line "VA a 0 0"
 line "* data inverts every cycle and alternates between columns, so every cell flips"
-line "VDA da_s 0 PULSE(0 {vdd} 2n 100p 100p 19.9n 40n)"
+line "VDA da_s 0 PWL(0 0 [levels $data 0 {{vdd}}])"
 line "RDA da_s da 500"
-line "VDB db_s 0 PULSE({vdd} 0 2n 100p 100p 19.9n 40n)"
+line "VDB db_s 0 PWL(0 {vdd} [levels $data {{vdd}} 0])"
 line "RDB db_s db 500"
 line
 
 line "* regulator, sensed at the far end of the rail"
-line "xdut en ibias tc0 tc1 tc2 vwwl vwwl vdd vss wwlgen"
+line "xdut en ibias tc0 tc1 tc2 vwwl_gen vwwl vdd vss wwlgen"
+line [format "* rail: %g um, %g um wide, %.1f ohm and %g fF in %d sections" $rail_um $rail_width_um $rail_ohm \
+    [expr {$rail_um * $wire_farad_per_um * 1e15}] $rail_sections]
+set previous vwwl_gen
+for {set section 1} {$section <= $rail_sections} {incr section} {
+    set node [expr {$section < $rail_sections ? "vwwl_rail$section" : "vwwl"}]
+    line [format "rrail%d %s %s %.3f" $section $previous $node [expr {$rail_ohm / $rail_sections}]]
+    line [format "xcrail%d %s vss cparasitic C=%gf" $section $node [expr {$rail_um * $wire_farad_per_um * 1e15 / $rail_sections}]]
+    set previous $node
+}
 line
 
 set wordlines {}
@@ -125,12 +167,18 @@ for {set row 0} {$row < 16} {incr row} {
 }
 line
 
-line "* row 0 and its write drivers, bitlines carry 20 fF of column wire"
+line [format "* row 0 along its wordline (%.2f ohm and %g fF a cell) with its write drivers;" \
+    $cell_ohm [expr {$cell_um * $wire_farad_per_um * 1e15}]]
+line "* bitlines carry 20 fF of column wire"
 set conditions {}
+set previous wwl0
 for {set column 0} {$column < 16} {incr column} {
-    set data [expr {$column % 2 ? "db" : "da"}]
-    line "xcell$column wwl0 rwl0 wbl$column wblb$column vdd q$column qb$column vdd vss bitcell"
-    line "xwd$column pchb wen $data wbl$column wblb$column vdd vss wdrv"
+    set data_line [expr {$column % 2 ? "db" : "da"}]
+    line [format "rwire%d %s wwl0_%d %.3f" $column $previous $column $cell_ohm]
+    line [format "xcwire%d wwl0_%d vss cparasitic C=%gf" $column $column [expr {$cell_um * $wire_farad_per_um * 1e15}]]
+    set previous wwl0_$column
+    line "xcell$column wwl0_$column rwl0 wbl$column wblb$column vdd q$column qb$column vdd vss bitcell"
+    line "xwd$column pchb wen $data_line wbl$column wblb$column vdd vss wdrv"
     line "xcb$column wbl$column vss cparasitic C=20f"
     line "xcbb$column wblb$column vss cparasitic C=20f"
     lappend conditions "v(q$column)=0 v(qb$column)=1"
@@ -140,7 +188,7 @@ line
 
 line "* the error against V(tap) / b (b = 50/57) is taken by wwl_post.tcl from these waves"
 line ".save v(vwwl) v(xdut.vtap) v(xdut.tail) v(xdut.pg) v(vdd)"
-line ".tran 1n ${stop_ns}n"
+line ".tran 1n ${stop_ns}n 0 ${step_limit_ns}n"
 line
 
 line ".control"
@@ -149,9 +197,9 @@ line
 line "* schedule for the post script: step time, old code, new code, window start, window end (ns)"
 lassign [lindex $windows 0] start end
 line "echo \"window 0 0 0 $start $end\" > wwl_steps.txt"
-foreach entry $schedule {
+foreach entry $schedule window [lrange $windows 1 end] {
     lassign $entry start from to
-    line "echo \"step $start $from $to [expr {$start + $code_wait_ns}] [expr {$start + $dwell_ns}]\" >> wwl_steps.txt"
+    line "echo \"step $start $from $to [join $window]\" >> wwl_steps.txt"
 }
 line "echo \"enable $enable_ns\" >> wwl_steps.txt"
 line "set wr_singlescale"

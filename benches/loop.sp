@@ -19,10 +19,20 @@ EWWE wwe 0 vdd 0 {write}
 VRWE rwe 0 0
 VA a 0 0
 
-* Middlebrook's double injection at FB: voltage run, then current run
-xdut en ibias tc0 tc1 tc2 vwwl fb vdd vss wwlgen
+* Middlebrook's double injection at FB, the far end of the rail: voltage run, then current run
+xdut en ibias tc0 tc1 tc2 vwwl_gen fb vdd vss wwlgen
 VINJ fb vwwl dc 0 ac 1
 IINJ 0 vwwl dc 0 ac 0
+
+* rail along the 16 rows: 40 um of Metal2, 1 um wide, 0.103 ohm/sq and 0.2 fF/um
+rrail1 vwwl_gen vwwl_rail1 1.03
+xcrail1 vwwl_rail1 vss cparasitic C=2f
+rrail2 vwwl_rail1 vwwl_rail2 1.03
+xcrail2 vwwl_rail2 vss cparasitic C=2f
+rrail3 vwwl_rail2 vwwl_rail3 1.03
+xcrail3 vwwl_rail3 vss cparasitic C=2f
+rrail4 vwwl_rail3 vwwl 1.03
+xcrail4 vwwl vss cparasitic C=2f
 
 * row drivers; under write load row 0 is driven onto its 16 access gates and wire
 xrow a a a a wwe rwe vwwl wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -44,6 +54,8 @@ xcw13 wwl13 vss cparasitic C=15f
 xcw14 wwl14 vss cparasitic C=15f
 xcw15 wwl15 vss cparasitic C=15f
 ILOAD vwwl 0 dc {iload}
+
+.save v(vwwl) v(fb) i(vinj)
 
 .control
 * four cases: code 0 and 7, idle and under write load

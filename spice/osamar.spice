@@ -10,8 +10,19 @@ xctrl CLK EN A0 A1 A2 A3 WE RE BWE0 BWE1
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + TL0 TL1 TL2 PCHB WWE RWE WEN0 WEN1 QLE VDD VSS ctrl
 
-* write wordline level
-xgen EN IBIAS TL0 TL1 TL2 VWWL VWWL VDD VSS wwlgen
+* write wordline level, sensed at the far end of the rail
+xgen EN IBIAS TL0 TL1 TL2 VWWL_GEN VWWL VDD VSS wwlgen
+
+* rail along the 16 rows: 40 um of Metal2, 1 um wide, at the PDK's high-end 0.103 ohm/sq
+* and 0.2 fF/um, so 4.1 ohm and 8 fF in four sections
+rrail1 VWWL_GEN VWWL_RAIL1 1.03
+xcw_rail1 VWWL_RAIL1 VSS cparasitic c=2f
+rrail2 VWWL_RAIL1 VWWL_RAIL2 1.03
+xcw_rail2 VWWL_RAIL2 VSS cparasitic c=2f
+rrail3 VWWL_RAIL2 VWWL_RAIL3 1.03
+xcw_rail3 VWWL_RAIL3 VSS cparasitic c=2f
+rrail4 VWWL_RAIL3 VWWL 1.03
+xcw_rail4 VWWL VSS cparasitic c=2f
 
 * row decoder and wordline drivers
 xdec AL0 AL1 AL2 AL3 WWE RWE VWWL
@@ -107,14 +118,13 @@ xsa13 PCHB QLE RBL13 Q13 VDD VSS sense
 xsa14 PCHB QLE RBL14 Q14 VDD VSS sense
 xsa15 PCHB QLE RBL15 Q15 VDD VSS sense
 
-* global wires across the 16 columns (3 um pitch, 0.2 fF/um) and along the rail
+* global wires across the 16 columns (3 um pitch, 0.2 fF/um)
 xcw_pchb PCHB VSS cparasitic c=20f
 xcw_qle QLE VSS cparasitic c=10f
 xcw_wen0 WEN0 VSS cparasitic c=5f
 xcw_wen1 WEN1 VSS cparasitic c=5f
 xcw_wwe WWE VSS cparasitic c=5f
 xcw_rwe RWE VSS cparasitic c=5f
-xcw_rail VWWL VSS cparasitic c=8f
 
 * data lines from the latches to the write drivers, 25 um on average
 xcw_dl0 DL0 VSS cparasitic c=5f
