@@ -19,14 +19,14 @@ set wordline_width_um 0.16
 set cell_ohm [expr {0.135 * $cell_um / $wordline_width_um}]
 set wire_farad_per_um 0.2e-15
 
-# The error moves steadily with the code (divider ratio and OTA offset), so the largest error
-# lies at code 0 or 7. Codes 1 to 6 are written for one cycle after their step, and codes 0 and
-# 7 and the downward steps for four.
+# The error moves steadily with the code (divider ratio and OTA offset) and is largest after
+# the full-range steps, so only code 0 after EN and the 7 to 0 and 0 to 7 steps are written
+# for four cycles, and every other step for one.
 set steps {}
-for {set code 0} {$code < 6} {incr code} {
+for {set code 0} {$code < 7} {incr code} {
     lappend steps [list $code [expr {$code + 1}] $short_window_ns]
 }
-lappend steps [list 6 7 $window_ns] [list 7 0 $window_ns] [list 0 7 $window_ns] [list 7 4 $window_ns]
+lappend steps [list 7 0 $window_ns] [list 0 7 $window_ns] [list 7 4 $short_window_ns]
 
 # schedule
 set time [expr {$enable_ns + $enable_wait_ns}]
@@ -211,7 +211,7 @@ line
 line "* headroom at codes 0 and 7, averaged over the measured writes"
 line "let pass_vsg = v(vdd) - v(xdut.pg)"
 set code0 [lindex $windows 0]
-set code7 [lindex $windows 7]
+set code7 [lindex $windows 9]
 foreach {name expression window} [list tail_vds_c0 v(xdut.tail) $code0 tail_vds_c7 v(xdut.tail) $code7 \
         pass_vsg_c0 pass_vsg $code0 pass_vsg_c7 pass_vsg $code7] {
     lassign $window start end
