@@ -11,11 +11,16 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 IB vdd ibias 5u
 RB vdd ibias 10meg
-EEN en 0 vdd 0 1
-ETC0 tc0 0 vdd 0 {bit0}
-ETC1 tc1 0 vdd 0 {bit1}
-ETC2 tc2 0 vdd 0 {bit2}
-EWWE wwe 0 vdd 0 {write}
+VEN en_s 0 {vdd}
+REN en_s en 500
+VTC0 tc0_s 0 {vdd*bit0}
+RTC0 tc0_s tc0 500
+VTC1 tc1_s 0 {vdd*bit1}
+RTC1 tc1_s tc1 500
+VTC2 tc2_s 0 {vdd*bit2}
+RTC2 tc2_s tc2 500
+VWWE wwe_s 0 {vdd*write}
+RWWE wwe_s wwe 500
 VRWE rwe 0 0
 VA a 0 0
 
