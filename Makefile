@@ -2,11 +2,12 @@ CELLS := bitcell bitcol rowdec wwlgen wdrv sense ctrl
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # xschem exits without a netlist when HOME has no .xschem, so it gets a home of its own
 XSCHEM := HOME=$(CURDIR)/build/home PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: netlist typ test tcltest signoff clean
+.PHONY: netlist typ test tcltest signoff clean drawn layout
 
 netlist: $(NETLISTS)
 
@@ -19,7 +20,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # every configuration, whole; only its last line decides
-signoff: netlist
+signoff: netlist drawn build/lvs/bitcol.spice
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -32,6 +33,23 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' $*.sch
 	sed -i '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the drawn column and the cap-free schematic that LVS compares it with
+drawn:
+	@mkdir -p build
+	PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  xschem/layout_bitcol.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/bitcol.gds || { echo "no build/layout/bitcol.gds"; exit 1; }
+
+build/lvs/bitcol.spice: xschem/lvs/bitcol.sch xschem/bitcell.sym
+	@mkdir -p build/lvs build/home/.xschem
+	cd xschem && $(XSCHEM) -o $(CURDIR)/build/lvs \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' lvs/bitcol.sch
+	sed -i '/^\.end$$/d' $@
+	@grep -q '^\.subckt bitcol ' $@ || { echo "no .subckt bitcol in $@"; rm -f $@; exit 1; }
+
+layout: netlist drawn build/lvs/bitcol.spice
+	signoff run signoff/bitcol.toml
 
 clean:
 	rm -rf build
