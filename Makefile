@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # xschem exits without a netlist when HOME has no .xschem, so it gets a home of its own
 XSCHEM := HOME=$(CURDIR)/build/home PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: netlist typ test tcltest signoff clean drawn layout
+.PHONY: netlist typ test tcltest signoff clean drawn layout picture
 
 netlist: $(NETLISTS)
 
@@ -50,6 +50,9 @@ build/lvs/bitcol.spice: xschem/lvs/bitcol.sch xschem/bitcell.sym
 
 layout: netlist drawn build/lvs/bitcol.spice
 	signoff run signoff/bitcol.toml
+
+picture: drawn
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) xschem/plot_bitcol.py build/layout/bitcol.gds doc/bitcol.png
 
 clean:
 	rm -rf build
