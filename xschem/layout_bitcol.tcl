@@ -1,6 +1,5 @@
-# run from the project root:
+# run from the project root (make drawn):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc xschem/layout_bitcol.tcl
-# writes build/layout/bitcell.gds and build/layout/bitcol.gds
 
 set rows 16
 set height 2.62
@@ -125,7 +124,7 @@ proc bitcell_shapes {} {
   return $shapes
 }
 
-# label positions in cell coordinates
+# bitcell ports
 set port_shapes {
   WWL m3 {0 1.05 0.30 1.25}
   RWL m3 {0 1.70 0.30 1.90}
@@ -143,21 +142,15 @@ proc paint_rect {type x1 y1 x2 y2} {
   paint $type
 }
 
-# contacts go on after the layers they join, so that no later paint covers a cut
 proc place_row {shapes offset mirrored types} {
   foreach shape $shapes {
     lassign $shape type x1 y1 x2 y2
     if {$type ni $types} continue
     if {$mirrored} {
-      set y1m [expr {$offset - $y2}]
-      set y2m [expr {$offset - $y1}]
-      set y1 $y1m
-      set y2 $y2m
+      paint_rect $type $x1 [expr {$offset - $y2}] $x2 [expr {$offset - $y1}]
     } else {
-      set y1 [expr {$offset + $y1}]
-      set y2 [expr {$offset + $y2}]
+      paint_rect $type $x1 [expr {$offset + $y1}] $x2 [expr {$offset + $y2}]
     }
-    paint_rect $type $x1 $y1 $x2 $y2
   }
 }
 
@@ -167,6 +160,7 @@ proc add_port {name layer x1 y1 x2 y2} {
   port make
 }
 
+# contacts go on after the layers they join, so that no later paint covers a cut
 set paint_order {{nwell psd nsd ndiff pdiff} {poly} {psc nsc ndc pdc pc} {m1} {v1} {m2} {v2} {m3}}
 
 # start from empty cells, because load would pick up a .mag left by an earlier run
