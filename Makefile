@@ -2,6 +2,7 @@ CELLS := bitcell bitcol rowdec wwlgen wdrv sense ctrl
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # xschem exits without a netlist when HOME has no .xschem, so it gets a home of its own

@@ -6,7 +6,7 @@ set height 2.62
 set width 4.16
 set out build/layout
 
-# bitcell shapes in um, origin on the VSS rail; the odd rows of the column are mirrored about y
+# bitcell shapes in um, origin on the VSS rail
 proc bitcell_shapes {} {
   global height width
   set top $height
