@@ -8,7 +8,7 @@
 xctrl CLK EN A0 A1 A2 A3 WE RE BWE0 BWE1
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 TCODE0 TCODE1 TCODE2
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ TL0 TL1 TL2 PCHB WWE RWE WEN0 WEN1 QLE VDD VSS ctrl
++ TL0 TL1 TL2 PCHB WWE RWE WEN0 WEN1 QLE RBLDN VDD VSS ctrl
 
 * write wordline level
 xgen EN IBIAS TL0 TL1 TL2 VWWL VWWL VDD VSS wwlgen
@@ -90,26 +90,27 @@ xwd14 PCHB WEN1 DL14 WBL14 WBLB14 VDD VSS wdrv
 xwd15 PCHB WEN1 DL15 WBL15 WBLB15 VDD VSS wdrv
 
 * read sensing
-xsa0 PCHB QLE RBL0 Q0 VDD VSS sense
-xsa1 PCHB QLE RBL1 Q1 VDD VSS sense
-xsa2 PCHB QLE RBL2 Q2 VDD VSS sense
-xsa3 PCHB QLE RBL3 Q3 VDD VSS sense
-xsa4 PCHB QLE RBL4 Q4 VDD VSS sense
-xsa5 PCHB QLE RBL5 Q5 VDD VSS sense
-xsa6 PCHB QLE RBL6 Q6 VDD VSS sense
-xsa7 PCHB QLE RBL7 Q7 VDD VSS sense
-xsa8 PCHB QLE RBL8 Q8 VDD VSS sense
-xsa9 PCHB QLE RBL9 Q9 VDD VSS sense
-xsa10 PCHB QLE RBL10 Q10 VDD VSS sense
-xsa11 PCHB QLE RBL11 Q11 VDD VSS sense
-xsa12 PCHB QLE RBL12 Q12 VDD VSS sense
-xsa13 PCHB QLE RBL13 Q13 VDD VSS sense
-xsa14 PCHB QLE RBL14 Q14 VDD VSS sense
-xsa15 PCHB QLE RBL15 Q15 VDD VSS sense
+xsa0 PCHB QLE RBLDN RBL0 Q0 VDD VSS sense
+xsa1 PCHB QLE RBLDN RBL1 Q1 VDD VSS sense
+xsa2 PCHB QLE RBLDN RBL2 Q2 VDD VSS sense
+xsa3 PCHB QLE RBLDN RBL3 Q3 VDD VSS sense
+xsa4 PCHB QLE RBLDN RBL4 Q4 VDD VSS sense
+xsa5 PCHB QLE RBLDN RBL5 Q5 VDD VSS sense
+xsa6 PCHB QLE RBLDN RBL6 Q6 VDD VSS sense
+xsa7 PCHB QLE RBLDN RBL7 Q7 VDD VSS sense
+xsa8 PCHB QLE RBLDN RBL8 Q8 VDD VSS sense
+xsa9 PCHB QLE RBLDN RBL9 Q9 VDD VSS sense
+xsa10 PCHB QLE RBLDN RBL10 Q10 VDD VSS sense
+xsa11 PCHB QLE RBLDN RBL11 Q11 VDD VSS sense
+xsa12 PCHB QLE RBLDN RBL12 Q12 VDD VSS sense
+xsa13 PCHB QLE RBLDN RBL13 Q13 VDD VSS sense
+xsa14 PCHB QLE RBLDN RBL14 Q14 VDD VSS sense
+xsa15 PCHB QLE RBLDN RBL15 Q15 VDD VSS sense
 
 * global wires across the 16 columns (3 um pitch, 0.2 fF/um) and along the rail
 xcw_pchb PCHB VSS cparasitic c=20f
 xcw_qle QLE VSS cparasitic c=10f
+xcw_rbldn RBLDN VSS cparasitic c=10f
 xcw_wen0 WEN0 VSS cparasitic c=5f
 xcw_wen1 WEN1 VSS cparasitic c=5f
 xcw_wwe WWE VSS cparasitic c=5f

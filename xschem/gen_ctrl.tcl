@@ -203,7 +203,7 @@ foreach {in held} $latched {
     out "C {opin.sym} -800 [incr y 20] 0 0 {name=p_$held lab=$held}"
   }
 }
-foreach port {PCHB WWE RWE WEN0 WEN1 QLE} {
+foreach port {PCHB WWE RWE WEN0 WEN1 QLE RBLDN} {
   out "C {opin.sym} -800 [incr y 20] 0 0 {name=p_$port lab=$port}"
 }
 foreach port {VDD VSS} {
@@ -213,31 +213,46 @@ foreach port {VDD VSS} {
 # clock and enable
 lassign [inv clk CLK CLKB 0.3u 0.6u] x y
 note $x [expr {$y - 60}] {clock input, three gate loads}
-lassign [nand accb {CLKB EN} ACCB 0.45u 0.45u] x y
-note $x [expr {$y - 60}] {ACCB high asks for precharge, also whenever EN is low}
+lassign [inv accb CLKB ACCB 0.45u 0.9u] x y
+note $x [expr {$y - 60}] {ACCB high asks for precharge}
+
+# STBY rises only after the EN delay line has passed EN low, which keeps the
+# RBL pull-down off until QLE has closed behind a read. It falls with EN.
+lassign [chain sd EN END 4 0.15u 0.5u] x y
+note $x [expr {$y - 60}] {long-channel delay, even: QLE low before the RBL pull-down}
+lassign [nor stby {EN END} STBY 0.3u 0.6u] x y
+note $x [expr {$y - 60}] {STBY: standby, precharge off and latches transparent}
+lassign [inv act STBY ACT 0.3u 0.6u] x y
 
 # Both phases start a fixed delay after the clock edge and end at the next
 # edge. The delays are open loop because feedback from PCHB and WLEN closed a
 # DC loop that the operating point could not solve at ss, -40 C.
+newband
 lassign [chain pd ACCB PD 3 0.15u 0.35u] x y
 note $x [expr {$y - 60}] {long-channel delay, odd: precharge off before wordlines on}
 lassign [nand an {PD CLKB EN} AN 0.6u 0.45u] x y
-note $x [expr {$y - 60}] {access request, the late input PD next to the output}
+note $x [expr {$y - 60}] {access request, the late input PD next to the output, EN ends it at once}
 lassign [inv wlen AN WLEN 0.6u 1.2u] x y
 note $x [expr {$y - 60}] {WLEN and WDEN: three enable NANDs each}
 inv wden AN WDEN 0.6u 1.2u
 
 newband
-lassign [chain od ACCB OFFD 4 0.15u 0.45u] x y
+lassign [chain od ACCB OFFD 4 0.15u 0.55u] x y
 note $x [expr {$y - 60}] {long-channel delay: wordlines off before precharge on and latches open}
-lassign [nand pn {OFFD ACCB} PN 0.6u 0.6u] x y
-note $x [expr {$y - 60}] {PN low: precharge on and latches open}
+lassign [nand pn {OFFD ACCB ACT} PN 0.6u 0.6u] x y
+note $x [expr {$y - 60}] {PN low: precharge on and latches open, never in standby}
 lassign [inv pch1 PN PCHB1 0.5u 1u] x y
 lassign [inv pch2 PCHB1 PCHB 2u 4u] x y
 note $x [expr {$y - 60}] {PCHB: 16 wdrv pairs, 16 sense PMOS and 30 fF}
-lassign [inv g PN G 0.6u 1.2u] x y
+lassign [nand g {PN ACT} G 0.6u 0.6u] x y
+note $x [expr {$y - 60}] {latch gates: 27 latches, open in precharge and in standby}
 inv gb G GB 0.6u 1.2u
-note $x [expr {$y - 60}] {latch gates: 27 latches}
+
+# The pull-down waits for PCHB high, so it never fights the precharge PMOS
+# when EN falls in a high clock phase.
+lassign [nand rbldn {STBY PCHB} RBLDNB 0.3u 0.3u] x y
+note $x [expr {$y - 60}] {RBLDN: 16 sense pull-downs and 10 fF}
+inv rbldn RBLDNB RBLDN 0.6u 1.2u
 
 # enables
 newband

@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 40 0 0 {name=p_PCHB lab=PCHB}
 C {ipin.sym} -400 80 0 0 {name=p_QLE lab=QLE}
+C {ipin.sym} -400 100 0 0 {name=p_RBLDN lab=RBLDN}
 C {iopin.sym} -400 120 0 0 {name=p_RBL lab=RBL}
 C {opin.sym} -400 160 0 0 {name=p_Q lab=Q}
 C {iopin.sym} -400 200 0 0 {name=p_VDD lab=VDD}
@@ -108,3 +109,9 @@ C {lab_pin.sym} 2420 230 0 1 {name=l_M18_b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 200 0 0 {name=l_M18_g sig_type=std_logic lab=qsb}
 C {lab_pin.sym} 2420 200 0 1 {name=l_M18_x sig_type=std_logic lab=VSS}
 T {output drives 5 fF and the next inverter} 2460 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M19 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l_M19_t sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 20 430 0 1 {name=l_M19_b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 400 0 0 {name=l_M19_g sig_type=std_logic lab=RBLDN}
+C {lab_pin.sym} 20 400 0 1 {name=l_M19_x sig_type=std_logic lab=VSS}
+T {standby pull-down, holds RBL at VSS; at the width of least leakage, off like one cell in operation} 60 380 0 0 0.2 0.2 {}

@@ -17,6 +17,9 @@ T {PCHB} -55 -67 0 0 0.15 0.15 {}
 L 4 -80 -40 -60 -40 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=QLE dir=in}
 T {QLE} -55 -47 0 0 0.15 0.15 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=RBLDN dir=in}
+T {RBLDN} -55 -27 0 0 0.15 0.15 {}
 L 4 60 -60 80 -60 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=RBL dir=inout}
 T {RBL} 55 -67 0 1 0.15 0.15 {}
