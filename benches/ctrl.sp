@@ -126,26 +126,6 @@ echo pch_to_rwl_ps = $&pch_to_rwl_ps
 echo wwl_to_latch_ps = $&wwl_to_latch_ps
 echo qle_to_rbldn_ps = $&qle_to_rbldn_ps
 echo qle_to_trip_ps = $&qle_to_trip_ps
-let gap_min_ps = wwl_to_pch_ps
-if rwl_to_pch_ps < gap_min_ps
-  let gap_min_ps = rwl_to_pch_ps
-end
-if pch_to_wwl_ps < gap_min_ps
-  let gap_min_ps = pch_to_wwl_ps
-end
-if pch_to_rwl_ps < gap_min_ps
-  let gap_min_ps = pch_to_rwl_ps
-end
-if wwl_to_latch_ps < gap_min_ps
-  let gap_min_ps = wwl_to_latch_ps
-end
-if qle_to_rbldn_ps < gap_min_ps
-  let gap_min_ps = qle_to_rbldn_ps
-end
-if qle_to_trip_ps < gap_min_ps
-  let gap_min_ps = qle_to_trip_ps
-end
-echo gap_min_ps = $&gap_min_ps
 
 * the write and the read must have happened for the gaps to mean anything
 if (written > lo) | (q15_read < hi)

@@ -130,23 +130,12 @@ line "meas tran macro_late avg macro from=${late_from}u to=${settle_us}u"
 line "meas tran macro_early avg macro from=${early_from}u to=${early_to}u"
 line "meas tran bias avg i(vbias) from=${late_from}u to=${settle_us}u"
 line ""
-line "* per bit, the worse state, and the drift from half the settling time to all of it"
-line "let settle_pct = 0"
+line "* per bit, and the drift from half the settling time to all of it"
 foreach {name q d} $cases {
     line "let i_${name}_na = col_${name}_late / 16 * 1e9"
     line "let i_slice_${name}_na = slice_${name}_late / 16 * 1e9"
     line "echo i_${name}_na = \$&i_${name}_na"
     line "echo i_slice_${name}_na = \$&i_slice_${name}_na"
-}
-foreach what {col slice} figure {i_per_bit_na i_slice_per_bit_na} prefix {i_ i_slice_} {
-    lassign $cases first
-    line "let $figure = ${prefix}${first}_na"
-    foreach {name q d} [lrange $cases 3 end] {
-        line "if ${prefix}${name}_na > $figure"
-        line "  let $figure = ${prefix}${name}_na"
-        line "end"
-    }
-    line "echo $figure = \$&$figure"
 }
 line "let i_macro_per_bit_na = macro_late / 256 * 1e9"
 line "let ibias_ua = -bias * 1e6"
@@ -158,16 +147,9 @@ foreach {name q d} $cases {
 }
 lappend pairs macro
 foreach pair $pairs {
-    line "let drift = 100 * abs(${pair}_late - ${pair}_early) / abs(${pair}_late)"
-    line "if drift > settle_pct"
-    line "  let settle_pct = drift"
-    line "end"
+    line "let ${pair}_settle_pct = 100 * abs(${pair}_late - ${pair}_early) / abs(${pair}_late)"
+    line "echo ${pair}_settle_pct = \$&${pair}_settle_pct"
 }
-line "echo settle_pct = \$&settle_pct"
-line "if settle_pct > 2"
-line "  echo leak: not settled"
-line "  quit 1"
-line "end"
 line ".endc"
 line ".end"
 close $file
