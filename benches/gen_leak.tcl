@@ -13,6 +13,8 @@ set cases {
 }
 set settle_us 40
 set window_us 4
+
+# the macro holds the column's worse state
 set macro_q 0
 
 line "* leak: standby current of one column with its wdrv and sense stage, and of the macro"

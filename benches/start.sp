@@ -13,10 +13,11 @@ VSS vss 0 0
 IB vdd ibias 5u
 RB vdd ibias 10meg
 
-* EN rises at 100 ns with CLK parked low, falls 6 ns into a parked read, rises again after 100 ns
-VCLK clk_s 0 pwl(0 0 1100n 0 1100.1n {vdd} 1110n {vdd} 1110.1n 0 1120n 0 1120.1n {vdd} 1130n {vdd} 1130.1n 0 1140n 0 1140.1n {vdd} 1150n {vdd} 1150.1n 0 1160n 0 1160.1n {vdd} 1170n {vdd} 1170.1n 0 1180n 0 1180.1n {vdd} 1190n {vdd} 1190.1n 0 1200n 0 1200.1n {vdd} 1210n {vdd} 1210.1n 0 2316n 0 2316.1n {vdd} 2326n {vdd} 2326.1n 0 2336n 0 2336.1n {vdd} 2346n {vdd} 2346.1n 0 2356n 0 2356.1n {vdd} 2366n {vdd} 2366.1n 0)
+* EN rises at 100 ns with CLK parked low, falls 6 ns into a parked read and rises 100 ns later,
+* then falls and rises again while CLK is held high
+VCLK clk_s 0 pwl(0 0 1100n 0 1100.1n {vdd} 1110n {vdd} 1110.1n 0 1120n 0 1120.1n {vdd} 1130n {vdd} 1130.1n 0 1140n 0 1140.1n {vdd} 1150n {vdd} 1150.1n 0 1160n 0 1160.1n {vdd} 1170n {vdd} 1170.1n 0 1180n 0 1180.1n {vdd} 1190n {vdd} 1190.1n 0 1200n 0 1200.1n {vdd} 1210n {vdd} 1210.1n 0 2316n 0 2316.1n {vdd} 2326n {vdd} 2326.1n 0 2336n 0 2336.1n {vdd} 2346n {vdd} 2346.1n 0 2356n 0 2356.1n {vdd} 2366n {vdd} 2366.1n 0 2376n 0 2376.1n {vdd} 3478n {vdd} 3478.1n 0 3488n 0 3488.1n {vdd} 3498n {vdd} 3498.1n 0)
 RCLK clk_s clk 500
-VEN en_s 0 pwl(0 0 100n 0 100.1n {vdd} 1216n {vdd} 1216.1n 0 1316n 0 1316.1n {vdd})
+VEN en_s 0 pwl(0 0 100n 0 100.1n {vdd} 1216n {vdd} 1216.1n 0 1316n 0 1316.1n {vdd} 2378n {vdd} 2378.1n 0 2478n 0 2478.1n {vdd})
 REN en_s en 500
 
 * trim code 5 on the pins from the start
@@ -27,11 +28,11 @@ RTC1 tc1_s tc1 500
 VTC2 tc2_s 0 {vdd}
 RTC2 tc2_s tc2 500
 
-* read 6, write 1 into 5, read 5, write 0 into 4, read 4, read 5 parked;
-* after the wake read 5, 4 and 6. RE is low at the pins when EN rises.
-VA0 a0_s 0 pwl(0 0 1122n 0 1122.1n {vdd} 1162n {vdd} 1162.1n 0 1202n 0 1202.1n {vdd} 2338n {vdd} 2338.1n 0)
+* read 6, write 1 into 5, read 5, write 0 into 4, read 4, read 5 parked; after the first wake
+* read 5, 4 and 6, after the second 4 and 5. RE is low at the pins when EN rises with CLK low.
+VA0 a0_s 0 pwl(0 0 1122n 0 1122.1n {vdd} 1162n {vdd} 1162.1n 0 1202n 0 1202.1n {vdd} 2338n {vdd} 2338.1n 0 3490n 0 3490.1n {vdd})
 RA0 a0_s a0 500
-VA1 a1_s 0 pwl(0 0 1102n 0 1102.1n {vdd} 1122n {vdd} 1122.1n 0 2358n 0 2358.1n {vdd})
+VA1 a1_s 0 pwl(0 0 1102n 0 1102.1n {vdd} 1122n {vdd} 1122.1n 0 2358n 0 2358.1n {vdd} 3470n {vdd} 3470.1n 0)
 RA1 a1_s a1 500
 VA2 a2_s 0 pwl(0 0 1102n 0 1102.1n {vdd})
 RA2 a2_s a2 500
@@ -125,7 +126,7 @@ xcd dl0 vss cparasitic C=5f
 .options rshunt=1e12
 
 .save v(vdd) v(vwwl) v(tl0) v(tl1) v(tl2) v(wwe) v(q0) v(rbl)
-.tran 1n 2377n
+.tran 1n 3508n
 
 .control
 run
@@ -163,11 +164,15 @@ meas tran q_standby find v(q0) at=1315n
 meas tran q_wake_one find v(q0) at=2335.5n
 meas tran q_wake_zero find v(q0) at=2355.5n
 meas tran q_wake_untouched find v(q0) at=2375.5n
+meas tran q_high_standby find v(q0) at=2477n
+meas tran q_high_wake_zero find v(q0) at=3487.5n
+meas tran q_high_wake_one find v(q0) at=3507.5n
 meas tran rbl_standby find v(rbl) at=1315n
 let high = 0.8 * vdd_at
 let low = 0.2 * vdd_at
 let start_bits_ok = (q_first_read gt high) + (q_first_write gt high) + (q_zero lt low) + (q_parked gt high)
 let start_bits_ok = start_bits_ok + (q_standby gt high) + (q_wake_one gt high) + (q_wake_zero lt low) + (q_wake_untouched gt high)
+let start_bits_ok = start_bits_ok + (q_high_standby gt high) + (q_high_wake_zero lt low) + (q_high_wake_one gt high)
 echo start_bits_ok = $&start_bits_ok
 let rbl_standby_mv = 1000 * rbl_standby
 echo rbl_standby_mv = $&rbl_standby_mv
