@@ -106,6 +106,8 @@ meas tran t_rwl_on when v(xdut.rwl15)=$&lo rise=1
 meas tran t_rwl_off when v(xdut.rwl15)=$&lo fall=1
 meas tran t_pch_on3 when v(xdut.pchb)=$&hi fall=1 from=39n
 meas tran t_qle_off when v(xdut.qle)=$&lo fall=1 from=55n
+meas tran t_rwl_standby when v(xdut.rwl15)=$&lo fall=1 from=55n
+meas tran t_latch_standby when v(xdut.xctrl.g)=$&lo rise=1 from=55n
 meas tran t_rbldn_on when v(xdut.rbldn)=$&lo rise=1 from=55n
 meas tran t_rbl_trip when v(xdut.xsa15.rblb)=$&half rise=1 from=55n
 meas tran q15_read find v(q15) at=55.9n
@@ -118,6 +120,7 @@ let pch_to_wwl_ps = 1e12 * (t_wwl_on - t_pch_off1)
 let pch_to_rwl_ps = 1e12 * (t_rwl_on - t_pch_off2)
 let wwl_to_latch_ps = 1e12 * (t_latch_open - t_wwl_off)
 let qle_to_rbldn_ps = 1e12 * (t_rbldn_on - t_qle_off)
+let rwl_to_latch_standby_ps = 1e12 * (t_latch_standby - t_rwl_standby)
 let qle_to_trip_ps = 1e12 * (t_rbl_trip - t_qle_off)
 echo wwl_to_pch_ps = $&wwl_to_pch_ps
 echo rwl_to_pch_ps = $&rwl_to_pch_ps
@@ -125,6 +128,7 @@ echo pch_to_wwl_ps = $&pch_to_wwl_ps
 echo pch_to_rwl_ps = $&pch_to_rwl_ps
 echo wwl_to_latch_ps = $&wwl_to_latch_ps
 echo qle_to_rbldn_ps = $&qle_to_rbldn_ps
+echo rwl_to_latch_standby_ps = $&rwl_to_latch_standby_ps
 echo qle_to_trip_ps = $&qle_to_trip_ps
 
 * the write and the read must have happened for the gaps to mean anything

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] .. tcl figures.tcl]
 
-set gaps {wwl_to_pch_ps rwl_to_pch_ps pch_to_wwl_ps pch_to_rwl_ps wwl_to_latch_ps qle_to_rbldn_ps qle_to_trip_ps}
+set gaps {wwl_to_pch_ps rwl_to_pch_ps pch_to_wwl_ps pch_to_rwl_ps wwl_to_latch_ps qle_to_rbldn_ps rwl_to_latch_standby_ps
+    qle_to_trip_ps}
 
 proc main {gaps} {
     if {![info exists ::env(SIGNOFF_DIR)]} {

@@ -218,7 +218,7 @@ note $x [expr {$y - 60}] {ACCB high asks for precharge}
 
 # STBY rises only after the EN delay line has passed EN low, which keeps the
 # RBL pull-down off until QLE has closed behind a read. It falls with EN.
-lassign [chain sd EN END 4 0.15u 0.5u] x y
+lassign [chain sd EN END 4 0.15u 0.65u] x y
 note $x [expr {$y - 60}] {long-channel delay, even: QLE low before the RBL pull-down}
 lassign [nor stby {EN END} STBY 0.3u 0.6u] x y
 note $x [expr {$y - 60}] {STBY: standby, precharge off and latches transparent}
