@@ -12,7 +12,10 @@
 .include access_ic.spice
 
 .param vsup={vdd}
-.options method=gear klu rshunt=1e12
+
+* Against a run with 20 ps steps, the default reltol reads the gaps up to 28 ps low at sf
+* and 1e-4 reads them within 5 ps.
+.options method=gear klu rshunt=1e12 reltol=1e-4
 
 vsup vdd 0 {vsup}
 xdut vdd 0 clk en ibias tc0 tc1 tc2 a0 a1 a2 a3 we re bwe0 bwe1
