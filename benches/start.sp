@@ -64,7 +64,17 @@ RD14 low_s d14 500
 RD15 low_s d15 500
 
 xctrl clk en a0 a1 a2 a3 we re bwe0 bwe1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 tc0 tc1 tc2 al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 tl0 tl1 tl2 pchb wwe rwe wen0 wen1 qle rbldn vdd vss ctrl
-xdut en ibias tl0 tl1 tl2 vwwl vwwl vdd vss wwlgen
+xdut en ibias tl0 tl1 tl2 vwwl_gen vwwl vdd vss wwlgen
+
+* rail to the far row as in the macro, sensed at its far end
+rrail1 vwwl_gen vwwl_rail1 1.03
+xcw_rail1 vwwl_rail1 vss cparasitic c=2f
+rrail2 vwwl_rail1 vwwl_rail2 1.03
+xcw_rail2 vwwl_rail2 vss cparasitic c=2f
+rrail3 vwwl_rail2 vwwl_rail3 1.03
+xcw_rail3 vwwl_rail3 vss cparasitic c=2f
+rrail4 vwwl_rail3 vwwl 1.03
+xcw_rail4 vwwl vss cparasitic c=2f
 xrow al0 al1 al2 al3 wwe rwe vwwl wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vss rowdec
 
 * column 0 with its write driver and sense stage
