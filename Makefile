@@ -1,4 +1,4 @@
-CELLS := bitcell bitcol rowdec wwlgen wdrv sense ctrl
+CELLS := bitcell bitcol wwldrv rowdec wwlgen wdrv sense ctrl
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

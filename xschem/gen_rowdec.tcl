@@ -67,6 +67,20 @@ proc nand {name inputs out wn wp} {
   return [list $x $y]
 }
 
+# one row's WWL driver stage, the leaf cell wwldrv
+proc driver {name enable low high out} {
+  lassign [place 2] x y
+  puts $::channel "C {wwldrv.sym} $x $y 0 0 {name=x$name}"
+  label [expr {$x - 80}] [expr {$y - 80}] $enable
+  label [expr {$x - 80}] [expr {$y - 60}] $low
+  label [expr {$x - 80}] [expr {$y - 40}] $high
+  label [expr {$x + 80}] [expr {$y - 80}] VWWL
+  label [expr {$x + 80}] [expr {$y - 60}] $out
+  label [expr {$x + 80}] [expr {$y - 40}] VDD
+  label [expr {$x + 80}] [expr {$y - 20}] VSS
+  return [list $x $y]
+}
+
 puts $::channel "v {xschem version=3.4.5 file_version=1.2}"
 puts $::channel "G {}"
 puts $::channel "K {}"
@@ -117,14 +131,9 @@ incr gate_y 400
 for {set r 0} {$r < $rows} {incr r} {
   set low [expr {$r & 3}]
   set high [expr {$r >> 2}]
-  lassign [nand w$r [list WWE PL$low PH$high] WB$r 0.6u 0.45u] x y
+  lassign [driver ww$r WWE PL$low PH$high WWL$r] x y
   if {$r == 0} {
-    note $x [expr {$y - 60}] {row NAND3 on VDD, enable next to the output}
-  }
-  lassign [inv ww$r WB$r WWL$r 0.6u 2u VWWL] x y
-  if {$r == 0} {
-    note $x [expr {$y - 80}] {WWL driver: source on VWWL, body on VDD, so a VDD gate keeps it off}
-    note $x [expr {$y - 60}] {2u pull-up: 32 access gates and 7 fF in < 0.5 ns at 0.72 VDD, ss}
+    note $x [expr {$y - 60}] {WWL driver stage (wwldrv): row NAND3 on VDD, inverter on VWWL}
   }
   nand r$r [list RWE PL$low PH$high] RB$r 0.6u 0.45u
   lassign [inv rw$r RB$r RWL$r 0.6u 1.2u] x y
