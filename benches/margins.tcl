@@ -1,110 +1,323 @@
-# margins: one 256-cell die with its own mismatch draws, its fused code, then cell 0's margins
-
 set here [file dirname [info script]]
-source [file join $here .. tcl kit.tcl]
-source [file join $here .. tcl trim.tcl]
-source [file join $here .. tcl snm.tcl]
-source [file join $here .. tcl sequence.tcl]
+foreach name {kit trim snm sequence margins} {
+    source [file join $here .. tcl $name.tcl]
+}
 
 set condition [osamar::condition]
 set vdd [dict get $condition vdd]
 set temp [dict get $condition temp]
-set includes [join [lmap file [osamar::netlists bitcell] {string cat ".include \"$file\""}] \n]
+set netlists [osamar::netlists {bitcell wdrv wwldrv}]
+set includes [join [lmap file $netlists {string cat ".include \"$file\""}] \n]
 set dir [osamar::workdir margins]
 set trim_vdd 1.08
+set trim_temps {cold -40 hot 85}
+set shunt ".options rshunt=1e12 reltol=1e-4"
+
+proc code_levels {supply} {
+    lmap code [osamar::indices 8] {expr {(0.72 + 0.03 * $code) * $supply}}
+}
+
+proc write_file {path text} {
+    set file [open $path w]
+    puts $file $text
+    close $file
+}
+
+# a subcircuit's text from the netlists, and its devices as {name type}
+proc subcircuit {name} {
+    global netlists
+    foreach path $netlists {
+        set lines {}
+        set inside 0
+        foreach line [split [read [set file [open $path]]] \n] {
+            if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+                set inside 1
+            }
+            if {$inside} {
+                lappend lines $line
+                if {[regexp -nocase {^\.ends} $line]} {
+                    break
+                }
+            }
+        }
+        close $file
+        if {$lines ne {}} {
+            return [join $lines \n]
+        }
+    }
+    error "no .subckt $name in $netlists"
+}
+
+proc devices {name} {
+    set found {}
+    foreach line [split [subcircuit $name] \n] {
+        if {[regexp -nocase {^(x\S+)\s.*\ssg13_lv_(nmos|pmos)\s} $line - device type]} {
+            lappend found [string tolower $device] $type
+        }
+    }
+    if {$found eq {}} {
+        error "no kit MOS in $name"
+    }
+    return $found
+}
+
+# the same subcircuit with its draws switched off, to take copied values
+proc frozen {name} {
+    set lines {}
+    foreach line [split [subcircuit $name] \n] {
+        if {[regexp -nocase {^x\S+\s.*\ssg13_lv_(nmos|pmos)\s} $line]} {
+            append line " mm_ok=0"
+        }
+        lappend lines $line
+    }
+    regsub -nocase "^\\.subckt $name " [join $lines \n] ".subckt ${name}_copy " text
+    return $text
+}
+
+# cell 0's write path: the cell, its write driver and its row's WWL driver
+set copied [dict create xc0 bitcell xw0 wdrv xr0 wwldrv]
+proc parameter_names {} {
+    global copied
+    set names {}
+    dict for {instance cell} $copied {
+        foreach {device type} [devices $cell] {
+            foreach parameter {w l delvto factuo} {
+                lappend names "@n.$instance.$device.nsg13_lv_$type\[$parameter\]"
+            }
+        }
+    }
+    return $names
+}
+
+proc read_parameters {sessionName names} {
+    upvar 1 $sessionName session
+    set values [dict create]
+    foreach name $names {
+        set answer [join [osamar::command session "print $name"] \n]
+        regexp {\[(\w+)\]$} $name - parameter
+        dict set values $name [osamar::printed_value $answer $parameter]
+    }
+    return $values
+}
+
+# The copy is applied again after every reset, which drops alters.
+proc apply_copy {sessionName drawn} {
+    upvar 1 $sessionName session
+    set text ""
+    dict for {name value} $drawn {
+        append text "alter $name=$value\n"
+    }
+    osamar::command session $text
+    osamar::same_values $drawn [read_parameters session [dict keys $drawn]]
+}
 
 # die
-# Cells with a 1 in the checkerboard share one pair of bitline sources, cells with a 0 the
-# other; each cell has its own 1 kohm driver and 20 fF of bitline, so the cells are independent.
-# Cycle k precharges from 20k ns and writes from 20k + 10 ns at level vw(k+1): the pattern,
-# the inverse twice and the pattern again.
+# 16 rows of 16 cells, each row on its own WWL driver stage and each cell on its own bitline
+# pair and write driver. Every cell starts at the inverse of the checkerboard, and one run
+# writes the checkerboard and then its inverse at one level, so each cell is written both
+# ways from a known state. The precharge phase is cut to 3.3 ns, which restores the bitlines.
+set period 13
+proc cycle_times {cycle} {
+    global period
+    set start [expr {1 + $period * $cycle}]
+    list $start [expr {$start + 0.2}] [expr {$start + 9.7}] [expr {$start + 9.9}] [expr {$start + 10.5}]
+}
+set enable {}
+set precharge {}
+foreach cycle {0 1} {
+    lassign [cycle_times $cycle] start on off end
+    lappend enable $on "{vsup}" $off 0
+    lappend precharge $start "{vsup}" $end 0
+}
+lassign [cycle_times 0] - - - - data_change
+lassign [cycle_times 2] die_stop
 set deck "* margins: 256-cell die\n[osamar::header 1]\n$includes\n"
-# The read stack's middle node floats in every cell that is not read, and 1 Tohm to ground
-# keeps the time step from collapsing there, as does the tighter reltol.
-append deck ".param vsup=$trim_vdd vw0=0 vw1=0 vw2=0 vw3=0 vw4=0\n.temp $temp\n.options rshunt=1e12 reltol=1e-4\n"
-append deck "vsup vdd 0 {vsup}\n"
-proc window {cycle} {
-    list [expr {20 * $cycle + 10.2}] [expr {20 * $cycle + 19.7}]
+append deck ".param vsup=$trim_vdd\n.temp $temp\n$shunt\n"
+append deck "vsup vdd 0 {vsup}\nvwwl vwwl 0 [expr {0.72 * $trim_vdd}]\nvsel sel_s 0 {vsup}\n"
+append deck "vwwe wwe_s 0 [osamar::pwl 0 $enable]\nvwen wen_s 0 [osamar::pwl 0 $enable]\n"
+append deck "vpchb pchb_s 0 [osamar::pwl 0 $precharge]\n"
+append deck "vda da_s 0 [osamar::pwl {{vsup}} [list $data_change 0]]\nvdb db_s 0 [osamar::pwl 0 [list $data_change {{vsup}}]]\n"
+for {set row 0} {$row < 16} {incr row} {
+    append deck "rwwe$row wwe_s wwe$row 500\nrpl$row sel_s pl$row 500\nrph$row sel_s ph$row 500\n"
+    append deck "xr$row wwe$row pl$row ph$row vwwl wwl$row vdd 0 wwldrv\nxwl$row wwl$row 0 cparasitic c=6.4f\n"
 }
-proc low_in {cycles} {
-    set changes {}
-    foreach cycle $cycles {
-        lassign [window $cycle] start stop
-        lappend changes $start 0 $stop {{vsup}}
-    }
-    return $changes
-}
-set wwl {}
-foreach cycle {0 1 2 3} {
-    lassign [window $cycle] start stop
-    lappend wwl $start "{vw[expr {$cycle + 1}]}" $stop 0
-}
-append deck "vww ww 0 [osamar::pwl {{vw0}} [concat 0.1 0 $wwl]]\n"
-append deck "vbla bla 0 [osamar::pwl {{vsup}} [low_in {1 2}]]\n"
-append deck "vblab blab 0 [osamar::pwl {{vsup}} [low_in {0 3}]]\n"
-append deck "vblb blb 0 [osamar::pwl {{vsup}} [low_in {0 3}]]\n"
-append deck "vblbb blbb 0 [osamar::pwl {{vsup}} [low_in {1 2}]]\n"
+# Each bitline carries 8 fF of Metal2 (16 pitches of 2.5 um at 0.2 fF/um, as in bitcol) and
+# 3 fF for the drains of the column's 15 other access devices (0.2 fF each at mid-rail, tt).
+# Each WWL carries 6.4 fF of wire (16 cells of 2 um).
 set pattern {}
+set ic {}
 for {set cell 0} {$cell < 256} {incr cell} {
-    set bit [osamar::checker [expr {$cell / 16}] [expr {$cell % 16}]]
+    set row [expr {$cell / 16}]
+    set bit [osamar::checker $row [expr {$cell % 16}]]
     lappend pattern $bit
-    set group [expr {$bit ? "a" : "b"}]
-    append deck "xc$cell ww 0 wbl$cell wblb$cell vdd q$cell qb$cell vdd 0 bitcell\n"
-    append deck "rw$cell bl$group wbl$cell 1k\nrwb$cell bl${group}b wblb$cell 1k\n"
-    append deck "xcw$cell wbl$cell 0 cparasitic c=20f\nxcwb$cell wblb$cell 0 cparasitic c=20f\n"
+    append deck "xc$cell wwl$row 0 wbl$cell wblb$cell vdd q$cell qb$cell vdd 0 bitcell\n"
+    append deck "xw$cell pchb$cell wen$cell d$cell wbl$cell wblb$cell vdd 0 wdrv\n"
+    append deck "rp$cell pchb_s pchb$cell 500\nre$cell wen_s wen$cell 500\nrd$cell d[expr {$bit ? "a" : "b"}]_s d$cell 500\n"
+    append deck "xl$cell wbl$cell 0 cparasitic c=11f\nxlb$cell wblb$cell 0 cparasitic c=11f\n"
+    lappend ic "v(q$cell)=[expr {(1 - $bit) * $trim_vdd}] v(qb$cell)=[expr {$bit * $trim_vdd}]"
 }
 set inverse [lmap bit $pattern {expr {1 - $bit}}]
+append deck ".ic [join $ic "\n+ "]\n"
+append deck ".save [join [lmap cell [osamar::indices 256] {string cat v(q$cell)}]]\n.end\n"
+write_file [file join $dir die.sp] $deck
 
-# forcing rig on cell 0, open while it is written
-append deck "vfq fq 0 0\nrfq q0 fq 1e12\nvfqb fqb 0 0\nrfqb qb0 fqb 1e12\n"
-append deck ".ic [join [lmap cell [osamar::indices 256] bit $inverse {string cat "v(q$cell)=[expr {$bit * $trim_vdd}] v(qb$cell)=[expr {(1 - $bit) * $trim_vdd}]"}] "\n+ "]\n"
-append deck ".save v(qb0) [join [lmap cell [osamar::indices 256] {string cat v(q$cell)}]]\n.end\n"
-set path [file join $dir die.sp]
-set file [open $path w]
-puts $file $deck
-close $file
-
-set session [osamar::session $path]
-
-proc run_writes {sessionName levels} {
-    upvar 1 $sessionName session
-    set text ""
-    foreach name {vw1 vw2 vw3 vw4} level $levels {
-        append text "alterparam $name=$level\n"
+# one-cell deck
+# Cell 0, its write driver and its WWL driver with the die's own draws copied in, the row's
+# other 15 cells as WWL load. Each transient writes 0 at VDD, 1 at level lvl1, 1 at VDD and
+# 0 at level lvl0 in the die's own cycles, so both directions start from a known state.
+set deck "* margins: cell 0 of the die\n[osamar::header 1]\n"
+foreach cell {bitcell wdrv wwldrv} {
+    append deck [frozen $cell]\n
+}
+append deck ".param vsup=$vdd\n.temp $temp\n$shunt\n"
+append deck "vsup vdd 0 {vsup}\n"
+set enable {}
+set precharge {}
+set select [dict create full {} one {} zero {}]
+foreach cycle {0 1 2 3} kind {full one full zero} {
+    lassign [cycle_times $cycle] start on off end
+    lappend enable $on "{vsup}" $off 0
+    lappend precharge $start "{vsup}" $end 0
+    dict for {name changes} $select {
+        dict set select $name [concat $changes [expr {$cycle ? $start - $period + 10.5 : 0}] [expr {$name eq $kind}]]
     }
-    osamar::command session "${text}reset\ntran 0.1n 90n 0 1n"
+}
+lassign [cycle_times 2] second_sample
+lassign [cycle_times 4] cell_stop
+proc wave {changes} {
+    lassign $changes - start
+    osamar::pwl $start [lrange $changes 2 end]
+}
+append deck "vwwe wwe_s 0 dc {vsup} [osamar::pwl 0 $enable]\n"
+append deck "vwen wen_s 0 dc {vsup} [osamar::pwl 0 $enable]\n"
+append deck "vpchb pchb_s 0 dc {vsup} [osamar::pwl 0 $precharge]\n"
+append deck "vd d_s 0 dc {vsup} [osamar::pwl 0 [list [lindex [cycle_times 0] 4] {{vsup}} [lindex [cycle_times 2] 4] 0]]\n"
+foreach name {full one zero} {
+    append deck "v$name $name 0 dc [expr {$name eq "one"}] [wave [dict get $select $name]]\n"
+}
+append deck "vlevel1 lvl1 0 dc {vsup}\nvlevel0 lvl0 0 dc {vsup}\n"
+append deck "bwwl vwwl 0 v=v(full)*v(vdd)+v(one)*v(lvl1)+v(zero)*v(lvl0)\n"
+append deck "vsel sel_s 0 {vsup}\nrpl sel_s pl 500\nrph sel_s ph 500\nrwwe wwe_s wwe 500\n"
+append deck "rp pchb_s pchb 500\nre wen_s wen 500\nrd d_s d 500\n"
+append deck "xr0 wwe pl ph vwwl wwl vdd 0 wwldrv_copy\nxwl wwl 0 cparasitic c=6.4f\n"
+append deck "xc0 wwl 0 wbl wblb vdd q qb vdd 0 bitcell_copy\nxw0 pchb wen d wbl wblb vdd 0 wdrv_copy\n"
+append deck "xl wbl 0 cparasitic c=11f\nxlb wblb 0 cparasitic c=11f\n"
+set ic [list "v(q)=0" "v(qb)={vsup}"]
+for {set load 1} {$load < 16} {incr load} {
+    append deck "xk$load wwl 0 vdd vdd vdd k$load kb$load vdd 0 bitcell_copy\n"
+    lappend ic "v(k$load)=[expr {$load % 2 ? 0 : $vdd}]" "v(kb$load)=[expr {$load % 2 ? $vdd : 0}]"
 }
 
-proc cell_states {sessionName time} {
+# butterfly rig: both bitlines held at VDD and the forcing sources, open while cell 0 is written
+append deck "rh wbl vdd 1e12\nrhb wblb vdd 1e12\n"
+append deck "vfq fq 0 0\nrfq q fq 1e12\nvfqb fqb 0 0\nrfqb qb fqb 1e12\n"
+append deck ".ic [join $ic "\n+ "]\n.save v(q) v(qb)\n.end\n"
+write_file [file join $dir cell0.sp] $deck
+
+set die [osamar::session [file join $dir die.sp]]
+set drawn [read_parameters die [parameter_names]]
+set cell0 [osamar::session [file join $dir cell0.sp]]
+puts "copied_values = [apply_copy cell0 $drawn]"
+
+# A reset restores the deck's .temp, so the temperature is set after it.
+proc set_condition {sessionName supply temperature} {
     upvar 1 $sessionName session
-    set text ""
-    for {set cell 0} {$cell < 256} {incr cell} {
-        append text "meas tran s$cell find v(q$cell) at=${time}n\n"
-    }
-    set values [osamar::values [join [osamar::command session $text] \n]]
-    return [lmap cell [osamar::indices 256] {osamar::need $values s$cell}]
+    global drawn
+    osamar::command session "alterparam vsup=$supply\nreset\noption temp=$temperature"
+    apply_copy session $drawn
 }
 
-# trim search at 1.08 V, stepping up from code 0 and stopping at the first code that writes
-# every cell both ways
-set c0 {}
-foreach side {cold hot} trim_temp {-40 85} {
-    osamar::command session "option temp=$trim_temp\nalterparam vsup=$trim_vdd"
-    set passes {}
-    for {set code 0} {$code < 8} {incr code} {
-        set level [expr {(0.72 + 0.03 * $code) * $trim_vdd}]
-        run_writes session [list $level $level 0 $level]
-        set pass 1
-        foreach time {29 49 89} expected [list $pattern $inverse $pattern] {
-            set pass [expr {$pass && [osamar::write_passed $expected [cell_states session $time] $trim_vdd]}]
-        }
-        lappend passes $pass
-        if {$pass} {
-            break
+# real 9.5 ns pulse on cell 0, both directions bisected together
+proc dynamic_trips {sessionName supply} {
+    upvar 1 $sessionName session
+    set brackets [dict create 1 [list [expr {0.5 * $supply}] $supply] 0 [list [expr {0.5 * $supply}] $supply]]
+    for {set step 0} {$step < 8} {incr step} {
+        set trials [dict map {bit bracket} $brackets {osamar::midpoint $bracket}]
+        set results [pulse_writes session [dict get $trials 1] [dict get $trials 0] $supply]
+        foreach bit {1 0} passed $results {
+            dict set brackets $bit [osamar::bisect [dict get $brackets $bit] [dict get $trials $bit] $passed]
         }
     }
-    puts "trim search $side, pass by code from 0: [join $passes {}]"
-    dict set c0 $side [osamar::c0 $passes]
+    set lowest [dict map {bit bracket} $brackets {lindex $bracket 1}]
+    if {[dict get $lowest 1] == $supply || [dict get $lowest 0] == $supply} {
+        foreach bit {1 0} passed [pulse_writes session $supply $supply $supply] {
+            if {!$passed} {
+                error "cell 0 is not written to $bit by a pulse at VDD"
+            }
+        }
+    }
+    return [list [dict get $lowest 1] [dict get $lowest 0]]
+}
+
+proc pulse_writes {sessionName level_1 level_0 supply} {
+    upvar 1 $sessionName session
+    global second_sample cell_stop
+    osamar::command session "alter vlevel1 dc=$level_1\nalter vlevel0 dc=$level_0\ntran 0.1n ${cell_stop}n 0 1n"
+    set values [osamar::values [join [osamar::command session "meas tran q1 find v(q) at=[expr {$second_sample - 0.05}]n\nmeas tran q0 find v(q) at=[expr {$cell_stop - 0.05}]n"] \n]]
+    list [expr {[osamar::need $values q1] > 0.8 * $supply}] [expr {[osamar::need $values q0] < 0.2 * $supply}]
+}
+
+proc report_usage {sessionName name} {
+    upvar 1 $sessionName session
+    set text [join [osamar::command session "rusage totiter\nrusage time"] \n]
+    if {![regexp {Total iterations\s*=\s*(\d+)} $text - iterations]
+        || ![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.]+)} $text - seconds]} {
+        error "no rusage figures from $name: $text"
+    }
+    puts "${name}_iterations = $iterations"
+    puts "${name}_analysis_s = $seconds"
+}
+
+# one code of the trim on the die: every cell written both ways; also whether cell 0 was
+proc die_passes {sessionName level} {
+    upvar 1 $sessionName session
+    global die_stop trim_vdd pattern inverse period
+    osamar::command session "alter vwwl dc=$level\ntran 0.1n ${die_stop}n 0 1n"
+    set passed 1
+    set cell_passed 1
+    foreach time [list [expr {$die_stop - $period}] $die_stop] expected [list $pattern $inverse] {
+        set text ""
+        foreach cell [osamar::indices 256] {
+            append text "meas tran s$cell find v(q$cell) at=[expr {$time - 0.05}]n\n"
+        }
+        set values [osamar::values [join [osamar::command session $text] \n]]
+        set states [lmap cell [osamar::indices 256] {osamar::need $values s$cell}]
+        set passed [expr {$passed && [osamar::write_passed $expected $states $trim_vdd]}]
+        set cell_passed [expr {$cell_passed && [osamar::write_passed [lindex $expected 0] [lindex $states 0] $trim_vdd]}]
+    }
+    list $passed $cell_passed
+}
+
+# trim at 1.08 V
+# The pass is monotonic in the code. Codes at which cell 0 alone fails with 5 mV to spare are
+# failures of the die and are not simulated. The search starts one code above the lowest that
+# clears cell 0, where the die's worst cell usually sits (at code 0 if cell 0 clears it), and
+# stops once c0 is bracketed.
+set codes [code_levels $trim_vdd]
+set resolution [expr {$trim_vdd / 256}]
+set c0 [dict create]
+foreach {side trim_temp} $trim_temps {
+    set_condition cell0 $trim_vdd $trim_temp
+    set dynamic [osamar::worse_direction {*}[dynamic_trips cell0 $trim_vdd]]
+    puts "cell0_dynamic_${side}_mv = [format %.1f [expr {$dynamic * 1e3}]]"
+
+    osamar::command die "option temp=$trim_temp"
+    set results [osamar::known_fails $codes $dynamic 0.005]
+    set known [dict keys $results]
+    set lowest_code [dict size [osamar::known_fails $codes $dynamic 0]]
+    set first [expr {$lowest_code == 0 ? 0 : min($lowest_code + 1, 7)}]
+    while {[set code [osamar::next_code $results $first]] ne {}} {
+        set level [lindex $codes $code]
+        lassign [die_passes die $level] passed cell_passed
+        dict set results $code $passed
+
+        # cell 0 in the die must agree with its copy wherever the copy's bisection is sure
+        if {abs($level - $dynamic) > $resolution && $cell_passed != ($level > $dynamic)} {
+            error "cell 0 [expr {$cell_passed ? "writes" : "fails"}] in the die at [format %.1f [expr {$level * 1e3}]] mV, its copy writes from [format %.1f [expr {$dynamic * 1e3}]] mV"
+        }
+    }
+    puts "trim search $side, pass by code: [join [lmap {code passed} [lsort -stride 2 -integer $results] {string cat $code=$passed[expr {$code in $known ? "(cell 0)" : ""}]}]]"
+    dict set c0 $side [osamar::search_c0 $results]
 }
 set fused [osamar::fused_code [dict get $c0 cold] [dict get $c0 hot]]
 set code [expr {$fused < 0 ? 7 : $fused}]
@@ -112,71 +325,49 @@ puts "c0_cold = [dict get $c0 cold]"
 puts "c0_hot = [dict get $c0 hot]"
 puts "fused_code = $fused"
 puts "rejected = [expr {$fused < 0}]"
+report_usage die die
+osamar::finish die
 
-# fresh write margin of cell 0 at the corner's supply and temperature
-# Cell 0 holds a 0 in the pattern. Each run sets it to 0 at full VDD, writes a 1 at one trial
-# level, sets it to 1 at full VDD and writes a 0 at the other, so both directions are bisected
-# at once and each trial acts on a known state.
-osamar::command session "option temp=$temp\nalterparam vsup=$vdd"
-set fused_level [expr {(0.72 + 0.03 * $code) * $vdd}]
-proc writes_at {sessionName level_1 level_0} {
-    upvar 1 $sessionName session
-    global vdd
-    run_writes session [list $vdd $level_1 $vdd $level_0]
-    list [expr {[lindex [cell_states session 49] 0] > 0.8 * $vdd}] [expr {[lindex [cell_states session 89] 0] < 0.2 * $vdd}]
-}
-set low [dict create 1 [expr {0.4 * $vdd}] 0 [expr {0.4 * $vdd}]]
-set high [dict create 1 $vdd 0 $vdd]
-for {set step 0} {$step < 8} {incr step} {
-    set middle [dict map {direction value} $low {expr {($value + [dict get $high $direction]) / 2}}]
-    foreach direction {1 0} passed [writes_at session [dict get $middle 1] [dict get $middle 0]] {
-        dict set [expr {$passed ? "high" : "low"}] $direction [dict get $middle $direction]
-    }
-}
+# fresh write margin at the corner's supply and temperature
+set_condition cell0 $vdd $temp
+set fused_level [lindex [code_levels $vdd] $code]
+lassign [dynamic_trips cell0 $vdd] lowest_1 lowest_0
+puts "wwl_min_write1_mv = [format %.1f [expr {$lowest_1 * 1e3}]]"
+puts "wwl_min_write0_mv = [format %.1f [expr {$lowest_0 * 1e3}]]"
+puts "wm_fresh_mv = [format %.2f [expr {($fused_level - [osamar::worse_direction $lowest_1 $lowest_0]) * 1e3}]]"
 
-# a direction that never passed is checked at VDD itself; below 0.4 VDD the margin is only
-# under-reported
-if {[dict get $high 1] == $vdd || [dict get $high 0] == $vdd} {
-    foreach direction {1 0} passed [writes_at session $vdd $vdd] {
-        if {!$passed} {
-            puts "note: cell 0 is not written to $direction even at VDD"
-        }
-    }
-}
-foreach direction {1 0} {
-    puts "wwl_min_write${direction}_mv = [format %.1f [expr {[dict get $high $direction] * 1e3}]]"
-}
-set lowest [expr {max([dict get $high 1], [dict get $high 0])}]
-puts "wm_fresh_mv = [format %.2f [expr {($fused_level - $lowest) * 1e3}]]"
-
-# aged half-select SNM of cell 0: WWL at the fused level, both bitlines at VDD
-osamar::command session "alterparam vw0=$fused_level\nreset"
-set drawn [dict create]
-foreach {device type} {xm1 pmos xm2 nmos xm3 pmos xm4 nmos} {
-    set name "@n.xc0.$device.nsg13_lv_$type\[delvto\]"
-    set answer [join [osamar::command session "print $name"] \n]
-    if {![regexp {delvto\]\s*=\s*(\S+)} $answer - value] || ![string is double -strict $value]} {
-        error "no delvto for $device: $answer"
-    }
-    dict set drawn $device $value
-}
+# aged half-select SNM: WWL at the fused level, both bitlines held at VDD through 10 ohm, no
+# pull-down
+osamar::command cell0 "alter vlevel1 dc=$fused_level\nalter vwen dc=0\nalter rh 10\nalter rhb 10"
 set step [format %.4g [expr {$vdd / 120}]]
 set margins {}
-foreach stored {1 0} aged {{xm1 pmos xm4 nmos} {xm3 pmos xm2 nmos}} {
+foreach stored {1 0} aged {{xm1 xm4} {xm3 xm2}} {
     set text ""
-    foreach {device type} {xm1 pmos xm2 nmos xm3 pmos xm4 nmos} {
-        set shift [expr {$device in $aged ? 0.03 : 0}]
-        append text "alter @n.xc0.$device.nsg13_lv_$type\[delvto\]=[expr {[dict get $drawn $device] + $shift}]\n"
+    set checks {}
+    foreach {device type} [devices bitcell] {
+        if {$device in {xm1 xm2 xm3 xm4}} {
+            set name "@n.xc0.$device.nsg13_lv_$type\[delvto\]"
+            set shift [expr {$device in $aged ? 0.03 : 0}]
+            append text "alter $name=[expr {[dict get $drawn $name] + $shift}]\n"
+            lappend checks $device $name $shift
+        }
     }
-    osamar::command session $text
+    osamar::command cell0 $text
+    foreach {device name shift} $checks {
+        set read [osamar::printed_value [join [osamar::command cell0 "print $name"] \n] delvto]
+        osamar::aged_delvto [dict get $drawn $name] $read $shift
+        if {$shift} {
+            puts "aged_q${stored}_${device}_delvto_mv = [format %.3f [expr {$read * 1e3}]]"
+        }
+    }
     set forced [file join $dir butterfly_${stored}_q.txt]
     set read [file join $dir butterfly_${stored}_qb.txt]
-    osamar::command session "alter rfq 1e-3\ndc vfq 0 $vdd $step\nwrdata $forced v(qb0)\nalter rfq 1e12"
-    osamar::command session "alter rfqb 1e-3\ndc vfqb 0 $vdd $step\nwrdata $read v(q0)\nalter rfqb 1e12"
-    lassign [osamar::largest_square [osamar::read_curve $forced] [osamar::read_curve $read]] high low
-    set margin [expr {$stored ? $high : $low}]
+    osamar::command cell0 "alter rfq 1e-3\ndc vfq 0 $vdd $step\nwrdata $forced v(qb)\nalter rfq 1e12"
+    osamar::command cell0 "alter rfqb 1e-3\ndc vfqb 0 $vdd $step\nwrdata $read v(q)\nalter rfqb 1e12"
+    set margin [osamar::lobe_margin $stored [osamar::largest_square [osamar::read_curve $forced] [osamar::read_curve $read]]]
     puts "hs_snm_q${stored}_mv = [format %.2f [expr {$margin * 1e3}]]"
     lappend margins $margin
 }
-osamar::finish session
-puts "hs_snm_aged_mv = [format %.2f [expr {[tcl::mathfunc::min {*}$margins] * 1e3}]]"
+report_usage cell0 cell0
+osamar::finish cell0
+puts "hs_snm_aged_mv = [format %.2f [expr {[osamar::aged_snm {*}$margins] * 1e3}]]"
