@@ -7,7 +7,7 @@ namespace eval osamar {
   }
 
   # results is a dict of code to pass; the pass is monotonic in the code. Returns the next
-  # code to simulate, or {} once c0 is known.
+  # code to simulate, or {} once c0 is known; first is where to start above the known fails.
   proc next_code {results first} {
     variable highest_code
     set passes {}
@@ -29,13 +29,10 @@ namespace eval osamar {
     if {$highest_fail + 1 == $lowest_pass || $highest_fail == $highest_code} {
       return {}
     }
-    if {$passes eq {} && $fails eq {}} {
-      if {![string is integer -strict $first] || $first < 0 || $first > $highest_code} {
-        error "first code is not a code: '$first'"
-      }
-      return $first
+    if {![string is integer -strict $first] || $first < 0 || $first > $highest_code} {
+      error "first code is not a code: '$first'"
     }
-    return [expr {$passes eq {} ? $highest_fail + 1 : $lowest_pass - 1}]
+    return [expr {$passes eq {} ? max($highest_fail + 1, $first) : $lowest_pass - 1}]
   }
 
   # Codes at which the die must fail because cell 0 alone fails there by at least the margin:

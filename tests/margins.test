@@ -84,6 +84,18 @@ test known-then-search {code 1 known to fail, so code 2 is simulated first} -bod
   osamar::next_code [osamar::known_fails $codes 0.83 0.005] 2
 } -result 2
 
+test known-then-guess {codes 0 and 1 known to fail, the search starts at its guess of 3} -body {
+  osamar::next_code [osamar::known_fails $codes 0.83 0.005] 3
+} -result 3
+
+test guess-below-fails {a guess below a failing code is passed over} -body {
+  osamar::next_code {0 0 1 0 2 0} 1
+} -result 3
+
+test guess-garbled {a guess that is not a code} -body {
+  osamar::next_code {0 0} nine
+} -returnCodes error -match glob -result {*not a code*}
+
 test known-garbled {a cell level that is not a number} -body {
   osamar::known_fails $codes high 0.005
 } -returnCodes error -match glob -result {*not a number*}
