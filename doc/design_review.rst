@@ -130,8 +130,10 @@ it.
      - Power-up with CLK parked low: a TCODE latch that opens only while CLK is high wakes with a
        random code, and the first writes after t_en use it.
      - serious
-     - Precharge, and with it every input latch, is on while EN is low, so the TCODE latch follows
-       the pins in standby. EN must rise after the supply and TCODE are valid.
+     - The input and TCODE latches are transparent while EN is low, so the TCODE latch follows
+       the pins in standby. EN must rise after the supply and TCODE are valid. (The first cut did
+       this by keeping precharge on in standby; the standby state of C1 keeps the latches open
+       with precharge off.)
      - ``start`` bench: CLK parked low, TCODE = 5, EN rises, VWWL checked after t_en before the
        first clock edge (row ``parked_clock_start``).
    * - R2
@@ -146,9 +148,11 @@ it.
      - A leakage deck that floats the bitlines or reads only the VDD pin leaves out the current
        that cells draw from the precharged bitlines.
      - moderate
-     - Standby is precharge on. The leak deck holds WBL, WBLB and RBL at VDD, adds their currents
-       to the VDD pin's and prints the worse uniform data state.
-     - ``leak`` bench. The row is still missed (1.58 nA against 1.2 nA) and is an open item.
+     - Every current into the column is counted: the VDD pin and what flows in on WBL, WBLB and
+       RBL. (The first cut held the bitlines at VDD, as its standby kept precharge on; C1
+       replaced that state.)
+     - ``leak`` bench, which counts the column's VDD pin and its three bitlines with the real
+       write driver and sense stage in the standby state of C1.
    * - R4
      - Cells set by ``.ic`` to the checkerboard make the first pass a no-op, which hides a failing
        aged write and leaves cell flips out of the power window.
@@ -156,3 +160,209 @@ it.
      - The cells start at the inverse of the checkerboard, so P1 flips every cell, and the aged
        run writes the hard direction through the weakened devices.
      - ``func`` and ``func_aged`` benches.
+
+Review of the first cut and of the standby change
+-------------------------------------------------
+
+The first cut was read as netlists and bench decks, its CI run was repeated on a clean clone, and
+its standby state was simulated in decks of one column with its write driver and sense stage.
+The standby change, the margins die, the control timing bench and the CI budget were then reviewed
+as a changed plan against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Precharge on in standby holds WBL, WBLB and RBL at VDD, so a Q = 0 cell leaks through its
+       write access device and its read stack as well as its latch: 1.58 nA a bit against 1.2 nA.
+     - serious
+     - One internal standby signal (STBY) from ctrl turns every precharge device off, so WBL and
+       WBLB float, and drives RBLDN, which holds each RBL at VSS through an NMOS of 0.20/0.13 um
+       in sense. The keeper is off with RBL low, the Q latch is closed and the input and TCODE
+       latches are transparent.
+     - ``leak`` bench (row ``leakage``, the column with its write driver and sense stage in
+       standby, schematic); ``leak`` bench of the drawn column (row ``column_leakage`` of the
+       column's configuration, extracted); ``start`` bench (row ``standby_wake``).
+   * - C2
+     - The margins die writes through one ideal WWL source and bitline sources of 1 kohm, while the
+       real write driver moves the lowest writing WWL by 0.03 VDD.
+     - serious
+     - The WWL driver stage is a leaf cell (``wwldrv``) that rowdec repeats. The die has 16 of
+       them on an ideal VWWL level, 16 cells on each, and every cell on its own bitline pair with
+       the column's bitline load and its own write driver.
+     - ``margins`` bench (rows ``hs_snm_aged``, ``write_margin``).
+   * - C3
+     - A negated loop gain starts near 180 deg, and a 45 deg loop with a sign slip printed
+       225 deg and passed.
+     - serious
+     - The phase margin fails unless the loop gain's lowest-frequency phase lies within 60 deg
+       of 0.
+     - ``tests/phase.test`` (the 45 deg loop negated, a negated case among good ones, -59 deg
+       passing and -61 deg failing); ``loop`` bench.
+   * - C4
+     - The write-margin bisection, the worse write direction, the butterfly lobe, the worst loop
+       case and the wwl schedule parser lived in bench scripts without tests.
+     - moderate
+     - They are procedures in tcl/ (margins, phase, wwlerr and figures).
+     - ``tests/margins.test``, ``tests/phase.test``, ``tests/wwlerr.test``,
+       ``tests/figures.test`` (known answers, both orders, missing and garbled inputs).
+   * - C5
+     - The margins bench never read its aged DELVTO back, and func checked only the Q = 1 pair.
+     - moderate
+     - The margins bench prints each aged device's DELVTO after the alter and fails unless it is
+       the drawn value plus 30 mV. func_aged measures the ON pull-up and pull-down of both stored
+       values fresh and aged, and reads back the aged devices of two cells in the macro itself.
+     - ``margins`` and ``func_aged`` benches; ``tests/aging.test``, ``tests/margins.test``.
+   * - C6
+     - A corner at which no code writes was run at code 7 and could still pass the checkerboard.
+     - moderate
+     - A rejected die prints ``rejected = 1`` and ``bits_ok = 0`` and the macro is not run.
+     - ``func`` bench. No corner has rejected its die, so the path has not run in a bench; the
+       rule that returns the rejection is tested in ``tests/trim.test``.
+   * - C7
+     - The non-overlap of wordlines, precharge and input latches had no bench, and its only
+       figure was taken between control nodes at ff.
+     - serious
+     - A control timing bench of the macro measures each gap at the array's nodes.
+     - ``ctrl`` bench (row ``control_gaps``, at least 150 ps at every corner; 274 ps at sf,
+       the smallest) and its run at ff, -40 C, 1.32 V outside CI (240 ps).
+   * - C8
+     - The regulator's output and its sense point were one net, and the written row had no
+       wordline wire.
+     - moderate
+     - The rail is four RC sections of 40 um of 1 um Metal2 (4.1 ohm, 8 fF) from wwlgen to the
+       far row, where FB is taken, in the macro and the wwl, loop and start benches. The wwl
+       bench's row has its wordline wire.
+     - ``wwl`` bench (row ``wwl_error``) and ``loop`` bench (row ``loop_phase_margin``).
+   * - C9
+     - A mismatch-free cell writes below code 0 at tt, ff and fs, so the whole macro ran at code 2
+       while real dies fuse 4 to 6.
+     - moderate
+     - The cell at row 15, column 15 of func and func_aged is shifted 3 sigma of its write trip
+       along the most probable direction, and the one-cell trim runs on the same shifted cell.
+     - ``func`` and ``func_aged`` benches (fused code 4 at tt and 5 at sf); the shifts come from
+       runs/weak_cell. The check against the worst cell of ``make mc`` waits for that target.
+   * - C10
+     - The first cut's CI took 101.5 minutes on 8 cores and about 806 processor minutes.
+     - serious
+     - The margins die, the wwl bench and the func tolerances were measured and cut where the
+       time went; the table of benches gives each one's processor minutes.
+     - Benches document (run times); the CI run of the README.
+   * - D1
+     - EN falling after a read with CLK parked low lets the RBL pull-down trip the sense stage
+       while QLE is still open, so Q latches 0.
+     - serious
+     - STBY follows EN falling only after a delay line, once WLEN and QLE are low, and RBLDN also
+       waits for PCHB high.
+     - ``ctrl`` bench (QLE low to RBLDN on and to RBL at the trip, at least 404 ps);
+       ``start`` bench (read, standby, wake and read again, row ``standby_wake``).
+   * - D2
+     - 360 processor minutes on 2 cores is 180 minutes of ``signoff run`` against a 120 minute
+       limit.
+     - serious
+     - None in the design. The risk is stated and the budget is counted in processor minutes.
+     - Benches document (processor minutes of each bench).
+   * - D3
+     - With RBL held at VSS, the off precharge device and keeper leak from VDD through the standby
+       NMOS without entering the column, so a change could lower the figure without lowering the
+       supply current.
+     - moderate
+     - The leak bench also prints the slice (column, write driver and sense stage on one VDD
+       source) and the whole macro per bit, at both D values.
+     - ``leak`` bench (``i_slice_per_bit_na``, ``i_macro_per_bit_na``); README.
+   * - D4
+     - A one-cell deck that copies only the latch's four DELVTO values leaves the access devices
+       nominal, and mean - 3 sigma reads about 18 mV high.
+     - moderate
+     - The one-cell deck copies all 32 drawn values (w, l, delvto, factuo) of cell 0 into devices
+       with mm_ok = 0 and fails unless every one reads back equal.
+     - ``margins`` bench.
+   * - D5
+     - The nominal cell was called the hardest case for writes, but it writes at 0.634 VDD at tt.
+     - moderate
+     - The write-weak cell of C9.
+     - ``func`` and ``func_aged`` benches.
+
+Review of the changes made while building
+-----------------------------------------
+
+The changes made while building the repairs (the margins die as built, the write-weak cell, the
+standby state as built, the rail and the wwl windows) were written up as a changed plan and
+reviewed against the specification alone, by reading and arithmetic without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - A code step moves the margins by 32 mV, and 12 dies may include no die that fuses 7 at
+       ss, so mean - 3 sigma need not represent the shipped dies with the highest WWL.
+     - serious
+     - None to the row, which the specification defines at each die's own fused code. The
+       distribution of fused codes and the margins at code 7 are to come from ``make mc``.
+     - Open: ``make mc`` is not built (listed in signoff/pending).
+   * - E2
+     - The die and the one-cell deck use ideal tap levels, while the real WWL may sit up to 20 mV
+       off its tap, which can move the fused code by one step.
+     - moderate
+     - Planned: margins with VWWL moved by the wwl error bound in the pessimistic direction.
+     - Open (listed in signoff/pending).
+   * - E3
+     - A die that is read only after its second write could hide a failing first write.
+     - moderate
+     - None needed: the die reads every cell at the end of each of its two writes and requires
+       both.
+     - ``margins`` bench (``die_passes`` samples both cycles).
+   * - E4
+     - A 3 sigma write-weak cell is the worst cell of a median die; the worst cell of a 99th
+       percentile die lies near 4 sigma, which fuses 7 at ss and the func benches never run
+       there.
+     - moderate
+     - The cell stays at the plan's worst cell of a 256-cell die; every code up to 7 is run on
+       the transistor macro by ``make tmsweep``.
+     - ``make tmsweep`` (runs/tmsweep); ``make mc`` for the share of dies at c0 >= 6 (open).
+   * - E5
+     - The write-weak shifts come from DC sensitivities of one direction without the kit's W and
+       L draws, while the trim uses a 9.5 ns pulse in both directions.
+     - moderate
+     - Planned: sensitivities of the bisected pulse trip in both directions with dw and dl, and
+       a check that the shifted cell's pulse trip lies at the intended sigma.
+     - Open (listed in signoff/pending with ``make mc``).
+   * - E6
+     - EN rising with CLK low and WE high fires a write from the transparent latches, and EN
+       falling inside a write cuts the pulse short.
+     - moderate
+     - None in the circuit: both break the EN rule of the ports table (EN changes only while
+       CLK is high, or with CLK parked low after a cycle that captured WE and RE low).
+     - README ports table; the sequencer's bench must keep the rule (open with the sequencer).
+   * - E7
+     - The column meets the leakage row while the slice draws 1.73 nA a bit and the macro
+       24.8 nA a bit, 19.6 of it the IBIAS that the bench keeps on in standby.
+     - moderate
+     - The slice and the macro figures are printed beside the row and given in the README.
+     - ``leak`` bench (``i_slice_per_bit_na``, ``i_macro_per_bit_na``).
+   * - E8
+     - A code change reaches the tap mux in the precharge phase of the cycle before a write, and
+       the bench writes only later.
+     - minor
+     - None: a write waits t_code (200 ns) after a code change, a rule of the ports table, and
+       the bench prints the settling time of every step against it.
+     - ``wwl`` bench (``settle_ns``, longest about 104 ns at ss).
+   * - E9
+     - The rule that skips codes cell 0 fails by 5 mV is checked only at levels the die runs, so
+       a die that writes cell 0 more easily than its copy would go unseen.
+     - minor
+     - Planned: one die run at the highest skipped code, which cell 0 must fail. The copy and
+       the die agreed within 1 mV where checked (tt and sf, seed 1).
+     - Open (listed in signoff/pending).

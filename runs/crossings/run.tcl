@@ -5,20 +5,20 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
-# name process vdd temp res cap
+# name {process vdd temp res cap}
 set crossings {
-    ff_hot_low    ff 1.08  85 bcs bcs
-    ff_cold_high  ff 1.32 -40 bcs bcs
-    ss_passive_bc ss 1.08 -40 bcs bcs
-    ff_passive_wc ff 1.32  85 wcs wcs
+    ff_hot_low    {ff 1.08  85 bcs bcs}
+    ff_cold_high  {ff 1.32 -40 bcs bcs}
+    ss_passive_bc {ss 1.08 -40 bcs bcs}
+    ff_passive_wc {ff 1.32  85 wcs wcs}
 }
 
 # bench kind file post; a deck's .include lines are kept with their paths made absolute
 set benches {
     loop    deck    benches/loop.sp    {tclsh benches/loop_post.tcl}
     start   deck    benches/start.sp   {}
-    ctrl    deck    benches/ctrl.sp    {}
-    leak    deck    benches/leak.sp    {}
+    ctrl    deck    benches/ctrl.sp    {tclsh benches/ctrl_post.tcl}
+    leak    deck    benches/leak.sp    {tclsh benches/leak_post.tcl}
     access  deck    benches/access.sp  {}
     wwl     deck    benches/wwl.sp     {tclsh benches/wwl_post.tcl}
     margins command benches/margins.tcl {}

@@ -38,9 +38,12 @@ Half-Selected SRAM Cells" (Lee, Ho, Kong and Kim), sections II.B and II.C.
 ```
 
 The leaf blocks are xschem schematics in `xschem/`, and the macro is hand-written SPICE in
-`spice/osamar.spice`. The schematics of the row decoder, the control block, the column and the level
+`spice/osamar.spice`. The bitcell, the WWL driver stage, the write driver and the sense stage are
+drawn by hand. The schematics of the row decoder, the control block, the column and the level
 generator are typed out by the scripts beside them (`gen_*.tcl`, `gen_wwlgen.py`), and each
-generated file says so.
+generated file says so. The bitcell and the 16-cell column are drawn in Magic by
+`xschem/layout_bitcol.tcl` and checked, extracted and simulated in their own configuration,
+`signoff/bitcol.toml` (column picture in `doc/bitcol.png`).
 
 ## Ports
 
@@ -50,7 +53,7 @@ generated file says so.
 | CLK | in | 50 MHz; high is precharge, low is access |
 | A[3:0], WE, RE, BWE[1:0], D[15:0] | in | captured at CLK falling; set-up 1 ns, hold 0.5 ns; WE and RE are never both high |
 | Q[15:0] | out | read data, valid 5 ns after CLK falling, held until the next read's access |
-| EN | in | high enables; low is standby, with VWWL at VSS and precharge on; the first access waits 1 us after EN rises, and WE and RE must be low when it rises |
+| EN | in | high enables; low is standby, with VWWL at VSS, every precharge device off so that WBL and WBLB float, each RBL held at VSS, the Q latch closed and the input and TCODE latches transparent; EN changes only while CLK is high, or with CLK parked low after a cycle that captured WE and RE low; the first access waits 1 us after EN rises, whose first CLK high phase precharges every bitline |
 | TCODE[2:0] | in | trim code, latched like A and followed in standby; a write waits 200 ns after a code change |
 | IBIAS | in | 5 uA into the macro from a current source |
 
@@ -99,14 +102,15 @@ make netlist
 make typ
 ```
 
-Tests, which run the Tcl tests of the project's own measurement code and then `signoff run` on
-each configuration in `signoff/`:
+Tests, which run the Tcl tests of the project's own measurement code, draw the column, and then
+run `signoff run` on each configuration in `signoff/`:
 
 ```
 make test
 ```
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`.
+`make layout` draws the column and runs its configuration alone. CI runs `.ci/run`, which
+installs what it needs and calls `make test`.
 
 ## Tools
 
@@ -116,7 +120,8 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | xschem 3.4 | netlists of the leaf blocks |
 | IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT` | models, xschem symbols |
 | tclsh 8.6 with tcltest | benches and tests |
-| python3 | the level generator's schematic script |
+| python3 | the level generator's schematic script, the column picture |
+| Magic 8.3, KLayout 0.30, netgen 1.5 | drawing, DRC, LVS and extraction of the column |
 | signoff | the project's sign-off |
 
 `signoff` is the sign-off of this project, and the project does not write its checks. Its last

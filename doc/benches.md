@@ -1,44 +1,62 @@
 # Benches
 
-Every bench is listed in `signoff/osamar.toml` and is run by `signoff` at the corners of its
-rows. Decks are plain ngspice; func, func_aged and margins are Tcl commands because their trim
-searches decide each next simulation from the last one.
+Every bench is listed in `signoff/osamar.toml` (the macro, on the schematic netlists) or
+`signoff/bitcol.toml` (the drawn column, on its extracted netlist) and is run by `signoff` at the
+corners of its rows. Decks are plain ngspice. func, func_aged and margins are Tcl commands,
+because their trim searches decide each next simulation from the last one.
 
 | bench | kind | circuit | prints |
 |---|---|---|---|
-| func | command | trim search on row 0 of one column with its write driver (1.08 V, -40 and 85 C, codes 0 to 7, pattern, inverse and pattern at each), then the whole macro at the fused code for 96 cycles from an operating point, every cell starting at the inverse of the checkerboard | bits_ok, fused_code, power_uw, c0_cold, c0_hot |
-| func_aged | command | the same, with +30 mV on the pull-up and pull-down that hold each cell's checkerboard value, and a check that the aged currents fell | bits_ok, aged_pu_ratio, aged_pd_ratio |
-| access | deck | the macro at code 7: a write of zeros into row 15, then its read | t_access_ns (slowest column) |
-| margins | command | a 256-cell die with its own mismatch: its fused code, then cell 0's fresh write margin (both directions bisected, 9.5 ns WWL pulse) and aged half-select SNM (largest square, curves from the same instance) | wm_fresh_mv, hs_snm_aged_mv, fused_code, c0_cold, c0_hot, rejected |
-| wwl | deck and post | wwlgen, rowdec, one row of 16 cells and 16 write drivers; EN rises, codes 0 to 7 upward, then 7 to 0, 0 to 7 and 7 to 4, each held for t_code before a 80 ns window of full-row writes | err_mv, settle_ns per step, en_settle_ns, tail_vds and pass_vsg at codes 0 and 7 |
-| loop | deck and post | wwlgen with the loop broken at FB (Middlebrook's double injection), codes 0 and 7, idle and under write load | pm_deg (worst), ugf_mhz |
-| leak | deck | one column in standby, WWL and RWL at 0, the three bitlines held at VDD by their own sources and their currents added to the supply's, both uniform data states | i_per_bit_na (the worse state) |
-| start | deck | ctrl, wwlgen and rowdec; CLK parked low, TCODE = 5, EN rises, VWWL read 1 us later before the first clock edge | start_err_mv, tl_code |
+| func | command | trim search on the write-weak cell (row 0 of one column with its write driver, 1.08 V, -40 and 85 C, codes 0 to 7, writes 1, 0, 1 at each), then the whole macro at the fused code for 96 cycles from an operating point, every cell at the inverse of the checkerboard and the write-weak cell at row 15, column 15 | bits_ok, fused_code, power_uw, c0_cold, c0_hot |
+| func_aged | command | the same, with +30 mV on the pull-up and pull-down that hold each cell's checkerboard value; the aged currents of both stored values and the aged DELVTO of two cells of the macro are read back | bits_ok, aged_pu_q1_ratio, aged_pd_q1_ratio, aged_pu_q0_ratio, aged_pd_q0_ratio |
+| access | deck | the macro at code 7: a write of zeros into row 15, then its read | t_access_ns (RWL 50 % to the slowest Q 50 %), t_clk_q_ns (CLK 50 % falling to the slowest Q 50 %) |
+| margins | command | a 256-cell die with its own mismatch, 16 rows on their own WWL driver stages at an ideal level and every cell on its own bitline pair and write driver: its fused code from die transients, then cell 0's fresh write margin and aged half-select SNM in a one-cell deck that copies the drawn values of cell 0, its write driver and its row driver | wm_fresh_mv, hs_snm_aged_mv, fused_code, c0_cold, c0_hot, rejected, copied_values, the aged DELVTO read back |
+| wwl | deck and post | wwlgen with its rail, rowdec, one row of 16 cells on its wordline wire and 16 write drivers; EN rises, codes 0 to 7 upward, then 7 to 0, 0 to 7 and 7 to 4, each held for t_code before full-row writes | err_mv, settle_ns per step, en_settle_ns, tail_vds and pass_vsg at codes 0 and 7 |
+| loop | deck and post | wwlgen with its rail, the loop broken at FB at the rail's far end (Middlebrook's double injection), codes 0 and 7, idle and under write load | pm_deg (worst), ugf_mhz |
+| leak | deck and post | one column with its own write driver and sense stage in the standby state, every current into the column counted (VDD pin, WBL, WBLB, RBL), both uniform data states at both D values; beside it the slice on one VDD source and the whole macro in standby | i_per_bit_na (the worse state), i_slice_per_bit_na, i_macro_per_bit_na |
+| start | deck | ctrl, wwlgen with its rail, rowdec and one column with its write driver and sense stage; CLK parked low, TCODE = 5, EN rises, VWWL read 1 us later, then the first write and read, a read, standby with CLK parked low and with CLK high, wake and reads | start_err_mv, start_bits_ok |
+| ctrl | deck and post | the macro from CLK and EN: a write, a read, then EN falling with CLK parked low after the read | every gap at the array's nodes and gap_min_ps |
+| leak (bitcol) | deck | the drawn column alone, extracted, in its standby state, every current into it counted | i_per_bit_na |
 
-The write margin and the trim use a 9.5 ns WWL pulse, the access phase at 50 MHz. The aging
-is applied by DELVTO on the kit's PSP instance and adds to the mismatch draw. The margins and
-func decks put 1 Tohm from every node to ground, because the middle of the read stack floats in
-a cell that is not read.
+The write margin and the trims use a 9.5 ns WWL pulse, the access phase at 50 MHz. The aging is
+applied by DELVTO on the kit's PSP instance and adds to any mismatch draw or shift. The margins,
+func, access and start decks put 1 Tohm from every node to ground, because the middle of the read
+stack floats in a cell that is not read.
 
-## Run times
+## The margins die
 
-One-thread times on this machine at tt, from `signoff sim signoff/osamar.toml BENCH --corner tt`
-on 2026-12-23, measured while two to five other simulations shared the 8 cores. The second
-column is the mean time of a run during the whole `signoff run` on 8 cores, where eight runs
-share the machine.
+A code passes when every cell of the die holds the checkerboard and then its inverse, each
+written from the opposite state by one 9.5 ns pulse. The pass is monotonic in the code, so the
+search runs only the codes that decide c0: codes at which the copy of cell 0 alone fails by 5 mV
+or more are failures without a die run, the first die run is one code above the lowest that
+clears cell 0, and the search stops once c0 is bracketed. In every die run, cell 0's result in the
+die must agree with the copy wherever the level is more than 4.2 mV from the copy's trip. The
+precharge phase of the die is 3.3 ns (13 ns cycles), which moved cell 0's write level by at most
+one bisection step (2.1 mV) and no pass at the codes that bracket c0, at tt and sf, seeds 1 and 2.
 
-| bench | one run at tt | mean run in the whole run | runs in the whole run |
+A quasi-static trim (a DC sweep of the level over the die) was tried and dropped, because the
+sweeps failed to converge at the flips of 256 latches and the static trip sat 9 to 21.5 mV below
+the pulse trip.
+
+## The write-weak cell
+
+The func benches run at a corner, where no device has a mismatch draw, so a nominal cell would
+fuse too low a code. The cell at row 15, column 15 and the trim's cell are shifted 3 sigma of the
+write trip along the most probable direction, from the sensitivities of runs/weak_cell. The fused
+code is then 4 at tt and 5 or 6 at the slow corners, where dies of the margins bench fuse 4 to 6.
+
+## Time steps and tolerances
+
+| bench | change | effect on the figures | taken |
 |---|---|---|---|
-| func | 14.0 min | 17.6 min | 5 |
-| func_aged | 14.6 min | 16.7 min | 5 |
-| access | 51 s (at ss, its only corner) | 57 s | 1 |
-| margins | 4.0 min a sample | 4.6 min | 60 |
-| wwl | 3.0 min a sample (at ss) | 2.4 min | 40 |
-| loop | 6 s | 8 s | 5 |
-| leak | 1.5 s (at ff, its only corner) | under 1 s | 1 |
-| start | 10 s | 15 s | 5 |
+| func, tt | no time-step limit instead of 1 ns | slower (over 20 min against 15.7 min) | no |
+| func, tt | abstol 1e-10, vntol 1e-5 | bits unchanged, power unchanged, 3 % fewer iterations | no |
+| func, tt | trtol 10 | bits unchanged, power 110.16 to 109.65 uW, 6 % fewer iterations | no |
+| wwl, ff and ss | edges only in measured cycles, 3 ns step limit, one write cycle after single-code steps | err_mv within 0.003 mV, settling within 0.7 ns; 11,597 to 2,565 time points at ff | yes |
+| wwl, ff and ss | 10 ns step limit | settle_ns moved 1.17 ns | no |
+| ctrl, sf | reltol 1e-4 instead of 1e-3 | gap_min 250.6 to 274.2 ps, within 5 ps of a 20 ps step run | yes |
+| margins, tt and sf | 13 ns die cycles instead of 20 ns | pass at the bracketing codes unchanged, cell 0 within 2.1 mV | yes |
+| margins, tt and sf | die reltol 1e-3 instead of 1e-4 | same results at seed 1, 45 % fewer iterations | no, since 1e-4 cured time-step failures in 12 of 60 samples |
 
-The whole-run column is from `signoff run signoff/osamar.toml` started at 23:34 on 2026-12-23,
-before the die deck of the margins bench got its tighter reltol, which lengthens a margins run
-by up to a third. That run took 68.6 min on 8 cores and 483 min of processor time: 274 min in
-margins, 171 min in func and func_aged, 96 min in wwl.
+The func runs of this table used the first cut's macro at tt (`func` deck of 2026-12-24, one
+thread, two to six other simulations on the machine).

@@ -23,8 +23,9 @@ func benches carry a write-weak cell.
 With precharge on in standby, four devices of a Q = 0 cell are off with the full supply across
 them (M1, M4, M5 to WBL at VDD and M8 to RBL at VDD), 1.58 nA a bit at ff, 1.32 V, 85 C against
 1.2 nA. Three attempts are recorded with their decks under runs/leakage. Sizing the 8T cell moves
-the figure by 0.06 nA at most, and only stacking cuts the off current of a device, so the fix is
-the standby state: precharge off, so that WBL and WBLB float, and RBL held at VSS.
+the figure by 0.06 nA at most, and only stacking cuts the off current of a device. The standby
+state turns precharge off, so that WBL and WBLB float, and holds RBL at VSS, which gives 0.85 nA
+a bit on the schematic and 0.86 nA on the extracted column.
 
 ## Control operating point failed at ss
 The first phase generator fed PCHB and WLEN/WDEN back into each other, a DC loop with an even
@@ -106,3 +107,54 @@ allows no access. The window starts 1 us after EN.
 ## Settling time read between coarse points
 A 10 ns time-step limit in the wwl bench moved the printed settling times by up to 1.2 ns, because
 a settling time is interpolated linearly between time points. The limit is 3 ns.
+
+## Trim temperature lost on reset
+The first cut's margins bench set the trim temperature with `option temp` and then ran `reset`,
+which restores the deck's `.temp`, so at tt, ff and fs its c0 came from the corner's own
+temperature instead of -40 C and 85 C (at tt, seed 1, fused code 3 where the rule gives 4). The
+die is no longer reset, and the one-cell deck sets the temperature after each reset.
+
+## DC sweeps of the die did not converge
+A quasi-static trim, a DC sweep of the level over the 256-cell die, failed Newton at every flip,
+and gmin stepping left cells at the metastable point near 0.54 V. The static trip of cell 0 also
+sat 9 to 21.5 mV below its 9.5 ns pulse trip, too far for a guard. The trim runs transients of
+27 ns, starts one code above cell 0's own result and skips codes that cell 0 alone fails.
+
+## Code search ignored its first guess
+The die's code search skipped its guess whenever lower codes were already known to fail, which
+cost one more die run at sf and ss. The guess is tried first, and tests/margins.test holds the
+case.
+
+## Latches opened early at the array
+Measured at the array's nodes, WWL low to the input latches opening was 180 ps at tt, because the
+wordline falls four gates after WLEN while the latches followed the OFFD delay. The OFFD chain is
+longer (L from 0.45 to 0.55 um).
+
+## Latches opened early when EN fell
+When EN fell, RWL low to the latches opening was 156 ps at ff, -40 C, because the wordline falls
+two gates after QLE and the latches open two gates after STBY. The EN delay line has L = 0.65 um
+instead of 0.5 um, which gives 341 ps.
+
+## Time step collapsed in the start bench
+The start bench took 346 s at ss, because the read stacks' middle nodes and the write bitlines
+float in standby. 1 Tohm from every node to ground (rshunt) brought it to 61 s with the same
+figures.
+
+## Control gaps read low at the default reltol
+At the default reltol the control gaps read up to 28 ps low at sf. The control timing bench runs
+at reltol = 1e-4, within 5 ps of a run with a 20 ps step limit.
+
+## pSD width at the column's VDD rails
+The first drawn column had 16 pSD.a errors (minimum pSD width 0.31 um) at the VDD rails, because
+the well tie stopped short of the pull-up strips. The well tie spans both strips.
+
+## Layout fault not caught from a stale view
+The planted layout fault was not caught at first, because the fault's copy carries the old build
+folder and Magic's `load` reused the stale view, so the patched script drew over cells that still
+had their ties. The layout script deletes its output folder before drawing.
+
+## First bitcell rule errors
+The first bitcell had an M1.b notch, diffusion widenings 0.04 um from the gates (Gat.d) and the
+well tie 0.31 um from the pull-ups where pSD.i and pSD.d1 need 0.33 um, and moving the wordline
+stack left an M1 pad under the minimum area (M1.d). Contacts sit 0.14 um from the gates, the cell
+is 2.62 um high and the pad is larger.
