@@ -8,12 +8,27 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # xschem exits without a netlist when HOME has no .xschem, so it gets a home of its own
 XSCHEM := HOME=$(CURDIR)/build/home PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: netlist typ test tcltest signoff clean drawn layout picture
+.PHONY: netlist typ tmsweep test tcltest signoff clean drawn layout picture
 
 netlist: $(NETLISTS)
 
 typ: netlist
 	CORNER=tt tclsh benches/func.tcl fresh
+
+# trim sweep of the transistor macro, one simulation a corner and code
+TMSWEEP_JOBS ?= 2
+TMSWEEP_CASES ?= tt_m40 tt_85 fs_85 sf_m40
+TMSWEEP_CODES ?= 0 1 2 3 4 5 6 7
+TMSWEEP_RESULTS := $(foreach case,$(TMSWEEP_CASES),$(TMSWEEP_CODES:%=build/tmsweep/$(case)_%.txt))
+
+tmsweep: netlist
+	tclsh benches/tmsweep.tcl prepare
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 $(MAKE) -j$(TMSWEEP_JOBS) $(TMSWEEP_RESULTS)
+	tclsh benches/tmsweep.tcl report $(TMSWEEP_CASES)
+
+build/tmsweep/%.txt: benches/tmsweep.tcl tcl/sequence.tcl tcl/kit.tcl tcl/trim.tcl spice/osamar.spice $(NETLISTS)
+	@mkdir -p build/tmsweep
+	tclsh benches/tmsweep.tcl run $* $@
 
 test: tcltest signoff
 

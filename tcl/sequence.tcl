@@ -284,3 +284,216 @@ proc osamar::check_weak {log cell {aged {}}} {
         }
     }
 }
+
+# The test-mode sequence of make tmsweep: the checkerboard into every row, a read of the
+# hammered row, count writes of one byte of that row with its inverse, then every row read.
+# The read before the hammer keeps the pattern write of that row in view, because the hammer
+# overwrites one byte of it.
+proc osamar::hammer_cycles {row byte count} {
+    if {![string is integer -strict $row] || $row < 0 || $row > 15} {
+        error "hammered row is not 0 to 15: '$row'"
+    }
+    if {$byte ni {0 1}} {
+        error "hammered byte is not 0 or 1: '$byte'"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "hammer count is not a positive integer: '$count'"
+    }
+    set cycles {}
+    for {set r 0} {$r < 16} {incr r} {
+        lappend cycles [list write $r {1 1} [lmap column [indices 16] {checker $r $column}]]
+    }
+    lappend cycles [list read $row {0 0} {}]
+    set enables [expr {$byte == 0 ? {1 0} : {0 1}}]
+    set inverse [lmap column [indices 16] {expr {1 - [checker $row $column]}}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend cycles [list write $row $enables $inverse]
+    }
+    for {set r 0} {$r < 16} {incr r} {
+        lappend cycles [list read $r {0 0} {}]
+    }
+    return $cycles
+}
+
+# the macro bench of macro_bench for any list of {kind row enables data} cycles, fresh, with
+# VWWL sampled before the first access to show that the operating point is at the code
+proc osamar::sequence_bench {vdd temp code cycles} {
+    variable period
+    set count [llength $cycles]
+    set stop [expr {$count * $period + 10}]
+    # The tighter reltol keeps the time step from collapsing on ctrl's ACCB at tt, 1.08 V, -40 C.
+    set text ".param vsup=$vdd\n.temp $temp\n.options method=gear klu rshunt=1e12 reltol=1e-4\n"
+    append text "vsup vdd 0 {vsup}\n"
+
+    # pins
+    set pins [lmap bit [indices 16] {string cat d$bit}]
+    set ports "vdd 0 clk en ibias tcode0 tcode1 tcode2 a0 a1 a2 a3 we re bwe0 bwe1 [join $pins] "
+    append ports [join [lmap bit [indices 16] {string cat q$bit}]]
+    append text "xdut $ports osamar\n"
+
+    # clock high first: precharge, then access
+    set half [expr {$period / 2}]
+    append text "vclk clk_s 0 pulse({vsup} 0 [format %gn $half] 0.1n 0.1n [format %gn [expr {$half - 0.1}]] [format %gn $period])\n"
+    append text "rclk clk_s clk 500\n"
+    append text "ven en_s 0 {vsup}\nren en_s en 500\n"
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vsup}" : "0"}]
+        append text "vtc$bit tcode${bit}_s 0 $level\nrtc$bit tcode${bit}_s tcode$bit 500\n"
+    }
+    append text "ibias vdd ibias 5u\nrbias vdd ibias 50meg\n"
+
+    # inputs change 2 ns into each precharge
+    set waves [dict create]
+    foreach name [list a0 a1 a2 a3 we re bwe0 bwe1 {*}$pins] {
+        dict set waves $name {}
+    }
+    set index 0
+    foreach cycle $cycles {
+        lassign $cycle kind row enables data
+        if {$kind ni {write read}} {
+            error "cycle $index is neither a write nor a read: '$kind'"
+        }
+        set time [expr {$index * $period + 2}]
+        set values [dict create we [expr {$kind eq "write"}] re [expr {$kind eq "read"}] \
+                        bwe0 [lindex $enables 0] bwe1 [lindex $enables 1]]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            dict set values a$bit [expr {($row >> $bit) & 1}]
+        }
+        if {$kind eq "write"} {
+            for {set bit 0} {$bit < 16} {incr bit} {
+                dict set values d$bit [lindex $data $bit]
+            }
+        }
+        dict for {name value} $values {
+            dict lappend waves $name $time [expr {$value ? "{vsup}" : 0}]
+        }
+        incr index
+    }
+    dict for {name changes} $waves {
+        set first [lindex $changes 1]
+        append text "v_$name ${name}_s 0 [pwl [expr {$first eq {} ? 0 : $first}] [lrange $changes 2 end]]\n"
+        append text "r_$name ${name}_s $name 500\n"
+    }
+
+    # next stage on each output
+    append text "vload vddl 0 {vsup}\n"
+    for {set bit 0} {$bit < 16} {incr bit} {
+        append text "xqp$bit qn$bit q$bit vddl vddl sg13_lv_pmos w=0.3u l=0.13u\n"
+        append text "xqn$bit qn$bit q$bit 0 0 sg13_lv_nmos w=0.15u l=0.13u\n"
+        append text "xqw$bit q$bit 0 cparasitic c=5f\n"
+    }
+
+    # cell states: the inverse of the checkerboard
+    set ic {}
+    for {set column 0} {$column < 16} {incr column} {
+        for {set row 0} {$row < 16} {incr row} {
+            set q [expr {1 - [checker $row $column]}]
+            lappend ic "v(xdut.xcol$column.q$row)=[expr {$q * $vdd}]" "v(xdut.xcol$column.qb$row)=[expr {(1 - $q) * $vdd}]"
+        }
+        lappend ic "v(xdut.xsa$column.qs)=0"
+    }
+    append text ".ic [join $ic "\n+ "]\n"
+    append text ".save [join [lmap bit [indices 16] {string cat v(q$bit)}]] v(xdut.vwwl)\n"
+
+    # run and sample every read twice: at the end of its access and late in the next precharge
+    append text ".control\n"
+    append text [weak_lines xdut.xcol15.x15]
+    append text "tran 0.1n [format %gn $stop] 0 1n\n"
+    append text "meas tran vwwl_start find v(xdut.vwwl) at=5n\n"
+    set index 0
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] eq "read"} {
+            foreach check {a p} offset [list [expr {$period - 0.5}] [expr {$period + $half - 1}]] {
+                set time [format %gn [expr {$index * $period + $offset}]]
+                for {set bit 0} {$bit < 16} {incr bit} {
+                    append text "meas tran r${index}_${bit}_$check find v(q$bit) at=$time\n"
+                }
+            }
+        }
+        incr index
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# 1 above 0.8 VDD, 0 below 0.2 VDD, x between
+proc osamar::level {volts vdd} {
+    if {![finite $volts]} {
+        error "read value is not a number: '$volts'"
+    }
+    expr {$volts > 0.8 * $vdd ? 1 : ($volts < 0.2 * $vdd ? 0 : "x")}
+}
+
+# Scores the reads of a cycle list. A bit last written by a write of its own byte must read
+# that value (write pass). A bit half-selected since the last read of its row must read what
+# that read found, so a bit the pattern write missed is a write failure and not also a flip
+# (half-select pass). Both samples of a read count, and a level between 0.2 and 0.8 VDD fails.
+proc osamar::hammer_score {values vdd cycles} {
+    if {![finite $vdd] || $vdd <= 0} {
+        error "vdd must be a positive number: '$vdd'"
+    }
+    set written [dict create]
+    set seen [dict create]
+    set half [dict create]
+    set write 1
+    set half_select 1
+    set reads 0
+    set misses {}
+    set index 0
+    foreach cycle $cycles {
+        lassign $cycle kind row enables data
+        switch -exact -- $kind {
+            write {
+                foreach byte {0 1} {
+                    for {set bit [expr {8 * $byte}]} {$bit < 8 * $byte + 8} {incr bit} {
+                        if {[lindex $enables $byte]} {
+                            dict set written $row $bit [lindex $data $bit]
+                            dict unset half $row,$bit
+                        } else {
+                            dict set half $row,$bit 1
+                        }
+                    }
+                }
+            }
+            read {
+                incr reads
+                for {set bit 0} {$bit < 16} {incr bit} {
+                    if {![dict exists $written $row $bit]} {
+                        error "cycle $index reads row $row bit $bit before it was written"
+                    }
+                    set flipped [dict exists $half $row,$bit]
+                    if {$flipped && [dict exists $seen $row $bit]} {
+                        set want [dict get $seen $row $bit]
+                    } else {
+                        set want [dict get $written $row $bit]
+                    }
+                    set found {}
+                    foreach check {a p} {
+                        set volts [need $values r${index}_${bit}_$check]
+                        set got [level $volts $vdd]
+                        lappend found $got
+                        if {$got ne $want} {
+                            set what [expr {$flipped ? "half-selected" : "written"}]
+                            lappend misses "cycle $index row $row bit $bit sample $check ($what): [format %.3f $volts] V, expected $want"
+                            if {$flipped} {
+                                set half_select 0
+                            } else {
+                                set write 0
+                            }
+                        }
+                    }
+                    dict set seen $row $bit [expr {[lindex $found 0] eq [lindex $found 1] ? [lindex $found 1] : "x"}]
+                    dict unset half $row,$bit
+                }
+            }
+            default {
+                error "cycle $index is neither a write nor a read: '$kind'"
+            }
+        }
+        incr index
+    }
+    if {!$reads} {
+        error "no read in the cycles"
+    }
+    return [dict create write $write half_select $half_select misses $misses]
+}
