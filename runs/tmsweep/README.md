@@ -1,0 +1,97 @@
+# Trim sweep of the transistor macro
+
+`make tmsweep` runs the whole macro (spice/osamar.spice on the schematic netlists) through the
+sequence of the test-mode sequencer at every trim code from 0 to 7, at 1.08 V, and fuses a code by
+the rule of tcl/trim.tcl. The write-weak cell at row 15, column 15 is in place, as in the func
+benches, so the sweep shows the codes at which the worst cell of a die stops writing.
+
+## Sequence
+
+Each code is a simulation of its own, built by `osamar::hammer_cycles` and `osamar::sequence_bench`
+in tcl/sequence.tcl. It starts from an operating point with EN high and TCODE at that code, every
+cell holding the inverse of the checkerboard, so the pattern write flips every cell of the array.
+
+| cycles | operation |
+|---|---|
+| 0 to 15 | the checkerboard written into each row, both bytes |
+| 16 | row 15 read |
+| 17 to 24 | byte 1 of row 15 written 8 times with its inverse, byte 0 half-selected |
+| 25 to 40 | every row read |
+
+Byte 1 of row 15 holds the write-weak cell. The pattern writes a 0 into it and the hammer a 1, its
+hard direction. The read of row 15 before the hammer shows the pattern write of that row, which
+the hammer would otherwise hide. Each read is sampled twice, at the end of its access and late in
+the next precharge, as in the func bench.
+
+No t_code is simulated. VWWL settles to the code in the operating point, and the run fails unless
+VWWL is within 20 mV of (0.72 + 0.03 code) VDD at 5 ns, before the first access. Settling after a
+code change is the wwl bench's figure, so 10 idle cycles would add a quarter to each run and
+measure nothing here.
+
+## Scoring
+
+`osamar::hammer_score` scores the reads. A read level above 0.8 VDD is a 1 and below 0.2 VDD a 0.
+
+| result | passes when |
+|---|---|
+| write | every bit last written by a write of its own byte reads that value at both samples |
+| half-select | every half-selected bit reads at both samples what the read before the hammer found |
+
+A half-selected bit that the pattern write missed is therefore a write failure, not also a flip.
+A missing, garbled or non-finite read value stops the run. Per code, c0 at each temperature is the
+lowest code at which the write passes, and the fused code is max(c0 cold, c0 hot) + 2 or rejected
+(`osamar::c0` and `osamar::fused_code`). The half-select result is taken at the fused code at
+every temperature run for that corner.
+
+## Running it
+
+```
+make tmsweep TMSWEEP_JOBS=8
+```
+
+The cases are tt at -40 C and 85 C, fs at 85 C and sf at -40 C (TMSWEEP_CASES), each at codes 0 to 7
+(TMSWEEP_CODES). Every case and code is its own make target (build/tmsweep/CASE_CODE.txt), so
+`TMSWEEP_JOBS` runs that many simulations at once, 2 by default. `results.md` is written by the
+target. fs and sf are run at one temperature each, so their fused code is c0 + 2 at that
+temperature alone, a lower bound of the die's fused code.
+
+The deck sets reltol to 1e-4, because with the default the time step collapsed on ACCB in ctrl at
+112 ns (tt, -40 C, code 0).
+
+## Results
+
+The runs of 2026-12-24 used the schematic netlists of `make netlist`. The whole tt sweep at -40 C
+was run, and two codes of sf at -40 C. The per-code targets were built two at a time, then the
+table was written:
+
+```
+make tmsweep TMSWEEP_CASES=tt_m40
+make build/tmsweep/sf_m40_2.txt build/tmsweep/sf_m40_4.txt
+tclsh benches/tmsweep.tcl report tt_m40 sf_m40
+```
+
+The second line needs the SPICE_USERINIT_DIR and PDK that `make tmsweep` sets. `results.md` holds
+the tables, and the report exits with an error because the other cases and codes are missing.
+
+| corner | c0 | fused code (this temperature alone) | half-select |
+|---|---|---|---|
+| tt, -40 C | 2 | 4 | pass at every code |
+| sf, -40 C | 3 or 4 (code 3 not run) | 5 or 6 | pass at codes 2 and 4 |
+
+At tt, -40 C, every miss is the write-weak cell, and every other cell writes at code 0. At code 0
+it keeps its 1 when the pattern writes a 0 (the read before the hammer finds 1.08 V). At code 1 it
+takes the 0 but not the hammered 1, its hard direction. From code 2 every write passes. At sf,
+-40 C, code 2 fails the same way as tt at code 0, with the pattern's 0 not written, and code 4
+passes. Codes below 2 drive a lower WWL and are taken to fail, so c0 at cold sf lies one or two
+codes above that at cold tt.
+
+tt at 85 C, fs at 85 C and sf at -40 C at codes 0, 1, 3, 5, 6 and 7 were not run, so no fused
+code of a die from both temperatures exists yet.
+
+## Cost
+
+Each run is 41 cycles (830 ns). On the shared machine, with two to five other simulations on the
+8 cores, a run took 790 to 971 s of one thread (19 to 24 s a cycle). The reltol of 1e-4 costs
+that much: code 1 at tt, -40 C took 533 s with the default, with 746 rejected time points against
+2914, and every one of its 544 read samples agreed within 25 pV. The whole target is 32 runs,
+about 8 processor-hours, so `TMSWEEP_JOBS=8` on an idle 8-core machine takes about an hour.
