@@ -1,5 +1,6 @@
 # each block's shortest bench at the crossings of the specification's ranges
 # usage, from the project's root after make netlist: tclsh runs/crossings/run.tcl [crossing ...]
+# BENCHES="loop wwl" runs only those benches
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
@@ -50,6 +51,9 @@ set failures 0
 foreach name $chosen {
     lassign [dict get $crossings $name] process vdd temp res cap
     foreach {bench kind path post} $benches {
+        if {[info exists env(BENCHES)] && $bench ni $env(BENCHES)} {
+            continue
+        }
         if {![file exists $path]} {
             puts "$name $bench: no $path"
             incr failures
@@ -99,7 +103,7 @@ foreach name $chosen {
                 unset env($variable)
             }
         }
-        set bad [regexp -all -inline -line -nocase {^.*(error|timestep too small|aborted|failed!).*$} $log]
+        set bad [regexp -all -inline -line -nocase {^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted|failed!).*$} $log]
         if {$status || [llength $bad]} {
             puts "$name $bench: FAILED [lindex $bad 0]"
             incr failures
