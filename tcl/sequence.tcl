@@ -61,14 +61,14 @@ proc osamar::indices {count} {
     return $values
 }
 
-# the bench around the macro, from an operating point with EN high
+# the bench around the macro for a list of {kind row enables data} cycles, from an operating
+# point with EN high
 # Cells start at the inverse of the checkerboard, so the first pass flips every cell.
-proc osamar::macro_bench {vdd temp code mode} {
+proc osamar::bench_deck {vdd temp code cycles options save before after} {
     variable period
-    set cycles [cycles]
     set count [llength $cycles]
     set stop [expr {$count * $period + 10}]
-    set text ".param vsup=$vdd\n.temp $temp\n.options method=gear klu rshunt=1e12\n"
+    set text ".param vsup=$vdd\n.temp $temp\n.options method=gear klu rshunt=1e12$options\n"
     append text "vsup vdd 0 {vsup}\n"
 
     # pins
@@ -99,6 +99,9 @@ proc osamar::macro_bench {vdd temp code mode} {
     set index 0
     foreach cycle $cycles {
         lassign $cycle kind row enables data
+        if {$kind ni {write read}} {
+            error "cycle $index is neither a write nor a read: '$kind'"
+        }
         set time [expr {$index * $period + 2}]
         set values [dict create we [expr {$kind eq "write"}] re [expr {$kind eq "read"}] \
                         bwe0 [lindex $enables 0] bwe1 [lindex $enables 1]]
@@ -139,22 +142,13 @@ proc osamar::macro_bench {vdd temp code mode} {
         lappend ic "v(xdut.xsa$column.qs)=0"
     }
     append text ".ic [join $ic "\n+ "]\n"
-    append text ".save [join [lmap bit [osamar::indices 16] {string cat v(q$bit)}]] i(vsup)\n"
+    append text ".save [join [lmap bit [osamar::indices 16] {string cat v(q$bit)}]] $save\n"
 
     # run and sample every read twice: at the end of its access and late in the next precharge
     append text ".control\n"
-    set aged [expr {$mode eq "aged" ? [dict keys [aged_devices [checker 15 15]]] : {}}]
-    if {$mode eq "aged"} {
-        append text [aging_lines]
-        foreach {cell devices} {xcol0.x0 {xm3 pmos xm2 nmos} xcol1.x0 {xm1 pmos xm4 nmos}} {
-            foreach {device type} $devices {
-                append text "print @n.xdut.$cell.$device.nsg13_lv_$type\[delvto\]\n"
-            }
-        }
-    }
-    append text [weak_lines xdut.xcol15.x15 $aged]
+    append text $before
     append text "tran 0.1n [format %gn $stop] 0 1n\n"
-    append text "meas tran ivdd_p1 avg i(vsup) from=0 to=[format %gn [expr {32 * $period}]]\n"
+    append text $after
     set index 0
     foreach cycle $cycles {
         if {[lindex $cycle 0] eq "read"} {
@@ -169,6 +163,24 @@ proc osamar::macro_bench {vdd temp code mode} {
     }
     append text ".endc\n.end\n"
     return $text
+}
+
+# the func sequence with the write-weak cell, fresh or aged, and the power window
+proc osamar::macro_bench {vdd temp code mode} {
+    variable period
+    set aged [expr {$mode eq "aged" ? [dict keys [aged_devices [checker 15 15]]] : {}}]
+    set before ""
+    if {$mode eq "aged"} {
+        append before [aging_lines]
+        foreach {cell devices} {xcol0.x0 {xm3 pmos xm2 nmos} xcol1.x0 {xm1 pmos xm4 nmos}} {
+            foreach {device type} $devices {
+                append before "print @n.xdut.$cell.$device.nsg13_lv_$type\[delvto\]\n"
+            }
+        }
+    }
+    append before [weak_lines xdut.xcol15.x15 $aged]
+    set after "meas tran ivdd_p1 avg i(vsup) from=0 to=[format %gn [expr {32 * $period}]]\n"
+    bench_deck $vdd $temp $code [cycles] "" i(vsup) $before $after
 }
 
 # +30 mV |Vt| on the pull-up and pull-down that hold the stored checkerboard
@@ -315,105 +327,12 @@ proc osamar::hammer_cycles {row byte count} {
     return $cycles
 }
 
-# the macro bench of macro_bench for any list of {kind row enables data} cycles, fresh, with
-# VWWL sampled before the first access to show that the operating point is at the code
+# any sequence, fresh, with VWWL sampled before the first access to show that the operating
+# point is at the code
 proc osamar::sequence_bench {vdd temp code cycles} {
-    variable period
-    set count [llength $cycles]
-    set stop [expr {$count * $period + 10}]
     # The tighter reltol keeps the time step from collapsing on ctrl's ACCB at tt, 1.08 V, -40 C.
-    set text ".param vsup=$vdd\n.temp $temp\n.options method=gear klu rshunt=1e12 reltol=1e-4\n"
-    append text "vsup vdd 0 {vsup}\n"
-
-    # pins
-    set pins [lmap bit [indices 16] {string cat d$bit}]
-    set ports "vdd 0 clk en ibias tcode0 tcode1 tcode2 a0 a1 a2 a3 we re bwe0 bwe1 [join $pins] "
-    append ports [join [lmap bit [indices 16] {string cat q$bit}]]
-    append text "xdut $ports osamar\n"
-
-    # clock high first: precharge, then access
-    set half [expr {$period / 2}]
-    append text "vclk clk_s 0 pulse({vsup} 0 [format %gn $half] 0.1n 0.1n [format %gn [expr {$half - 0.1}]] [format %gn $period])\n"
-    append text "rclk clk_s clk 500\n"
-    append text "ven en_s 0 {vsup}\nren en_s en 500\n"
-    for {set bit 0} {$bit < 3} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? "{vsup}" : "0"}]
-        append text "vtc$bit tcode${bit}_s 0 $level\nrtc$bit tcode${bit}_s tcode$bit 500\n"
-    }
-    append text "ibias vdd ibias 5u\nrbias vdd ibias 50meg\n"
-
-    # inputs change 2 ns into each precharge
-    set waves [dict create]
-    foreach name [list a0 a1 a2 a3 we re bwe0 bwe1 {*}$pins] {
-        dict set waves $name {}
-    }
-    set index 0
-    foreach cycle $cycles {
-        lassign $cycle kind row enables data
-        if {$kind ni {write read}} {
-            error "cycle $index is neither a write nor a read: '$kind'"
-        }
-        set time [expr {$index * $period + 2}]
-        set values [dict create we [expr {$kind eq "write"}] re [expr {$kind eq "read"}] \
-                        bwe0 [lindex $enables 0] bwe1 [lindex $enables 1]]
-        for {set bit 0} {$bit < 4} {incr bit} {
-            dict set values a$bit [expr {($row >> $bit) & 1}]
-        }
-        if {$kind eq "write"} {
-            for {set bit 0} {$bit < 16} {incr bit} {
-                dict set values d$bit [lindex $data $bit]
-            }
-        }
-        dict for {name value} $values {
-            dict lappend waves $name $time [expr {$value ? "{vsup}" : 0}]
-        }
-        incr index
-    }
-    dict for {name changes} $waves {
-        set first [lindex $changes 1]
-        append text "v_$name ${name}_s 0 [pwl [expr {$first eq {} ? 0 : $first}] [lrange $changes 2 end]]\n"
-        append text "r_$name ${name}_s $name 500\n"
-    }
-
-    # next stage on each output
-    append text "vload vddl 0 {vsup}\n"
-    for {set bit 0} {$bit < 16} {incr bit} {
-        append text "xqp$bit qn$bit q$bit vddl vddl sg13_lv_pmos w=0.3u l=0.13u\n"
-        append text "xqn$bit qn$bit q$bit 0 0 sg13_lv_nmos w=0.15u l=0.13u\n"
-        append text "xqw$bit q$bit 0 cparasitic c=5f\n"
-    }
-
-    # cell states: the inverse of the checkerboard
-    set ic {}
-    for {set column 0} {$column < 16} {incr column} {
-        for {set row 0} {$row < 16} {incr row} {
-            set q [expr {1 - [checker $row $column]}]
-            lappend ic "v(xdut.xcol$column.q$row)=[expr {$q * $vdd}]" "v(xdut.xcol$column.qb$row)=[expr {(1 - $q) * $vdd}]"
-        }
-        lappend ic "v(xdut.xsa$column.qs)=0"
-    }
-    append text ".ic [join $ic "\n+ "]\n"
-    append text ".save [join [lmap bit [indices 16] {string cat v(q$bit)}]] v(xdut.vwwl)\n"
-
-    # run and sample every read twice: at the end of its access and late in the next precharge
-    append text ".control\n"
-    append text [weak_lines xdut.xcol15.x15]
-    append text "tran 0.1n [format %gn $stop] 0 1n\n"
-    append text "meas tran vwwl_start find v(xdut.vwwl) at=5n\n"
-    set index 0
-    foreach cycle $cycles {
-        if {[lindex $cycle 0] eq "read"} {
-            foreach check {a p} offset [list [expr {$period - 0.5}] [expr {$period + $half - 1}]] {
-                set time [format %gn [expr {$index * $period + $offset}]]
-                for {set bit 0} {$bit < 16} {incr bit} {
-                    append text "meas tran r${index}_${bit}_$check find v(q$bit) at=$time\n"
-                }
-            }
-        }
-        incr index
-    }
-    append text ".endc\n.end\n"
-    return $text
+    bench_deck $vdd $temp $code $cycles " reltol=1e-4" v(xdut.vwwl) [weak_lines xdut.xcol15.x15] \
+        "meas tran vwwl_start find v(xdut.vwwl) at=5n\n"
 }
 
 # 1 above 0.8 VDD, 0 below 0.2 VDD, x between
