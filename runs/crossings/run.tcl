@@ -4,6 +4,8 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
+source [file join $root tcl kit.tcl]
+osamar::spiceinit
 set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
 # name {process vdd temp res cap}
@@ -36,15 +38,6 @@ proc header {process res cap vdd temp end} {
     return $text
 }
 
-proc ngspice_init {dir} {
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set file [open [file join $dir .spiceinit] w]
-    puts $file "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-    foreach model [lsort [glob -directory $osdi *.osdi]] {
-        puts $file "osdi $model"
-    }
-    close $file
-}
 
 set chosen [expr {[llength $argv] ? $argv : [dict keys $crossings]}]
 set failures 0
@@ -62,10 +55,7 @@ foreach name $chosen {
         set dir [file join $root build crossings $name $bench]
         file delete -force $dir
         file mkdir $dir
-        ngspice_init $dir
         set end [expr {$bench in $mismatch ? "_mismatch" : ""}]
-        set env(SPICE_USERINIT_DIR) $dir
-        set env(PDK) ihp-sg13g2
         set env(SIGNOFF_DIR) $dir
         if {$kind eq "deck"} {
             set text [read [set file [open $path]]]
