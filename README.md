@@ -62,35 +62,45 @@ and Q[7:0].
 
 ## Results
 
-Every figure is from the schematic netlists (no layout is drawn yet), simulated in ngspice 45
-with the kit's models through `signoff`. The run is
-the CI run of `.ci/run` (`make test`, then `signoff run signoff/osamar.toml`) on a clean clone
-of commit feca4c4, 2026-12-24, which ended in SIGNOFF OPEN.
+Every figure below is from the run of `.ci/run` (`make test`: the Tcl tests, then `signoff run
+signoff/bitcol.toml` and `signoff run signoff/osamar.toml`) on a clean clone of commit 0782dc7 with
+an empty HOME, 2026-12-24, ngspice 45 with the kit's models. The column's configuration ended in
+SIGNOFF PASS and the macro's in SIGNOFF OPEN (only the rows of the model, the sequencer and the
+flow are open, as listed in `signoff/pending`). The macro's figures are from the schematic
+netlists; the column leakage of the drawn column is from its extracted netlist.
 
 | figure | limit | result | corner | netlist |
 |---|---|---|---|---|
 | checkerboard and inverse, bits read right (func) | 768 | 768 | tt, ss, ff, sf, fs | schematic, transistors |
 | the same, aged +30 mV (func_aged) | 768 | 768 | tt, ss, ff, sf, fs | schematic, transistors |
-| fused code of the func trim search (one cell) | | 2 at tt, ff, fs; 4 at ss, sf | each | schematic |
-| read access, RWL 50 % to Q 50 % | at most 5 ns | 0.66 ns | ss | schematic, transistors |
-| aged half-select SNM, mean - 3 sigma of 12 dies | at least 30 mV | 182.6 mV (worst corner ff) | every corner | schematic, mismatch |
-| the same at 1.08 V (stretch) | at least 60 mV | 188.6 mV (worst corner fs) | ss, sf, fs | schematic, mismatch |
-| fresh write margin, mean - 3 sigma of 12 dies | at least 30 mV | 70.4 mV (worst corner ss) | every corner | schematic, mismatch |
-| VWWL error, mean + 3 sigma of 8 samples | at most 20 mV | 11.2 mV (worst corner ff) | every corner | schematic, mismatch |
+| fused code of the func trim (write-weak cell) | | 4 at tt, 6 at ss, 3 at ff, 5 at sf, 3 at fs | each | schematic |
+| read access, RWL 50 % to Q 50 % | at most 5 ns | 0.65 ns | ss | schematic, transistors |
+| clock to Q, CLK 50 % falling to Q 50 % | ports table: 5 ns | 1.91 ns | ss | schematic, transistors |
+| aged half-select SNM, mean - 3 sigma of 12 dies | at least 30 mV | 172.7 mV (worst corner ff) | every corner | schematic, mismatch |
+| the same at 1.08 V (stretch) | at least 60 mV | 177.1 mV (worst corner fs) | ss, sf, fs | schematic, mismatch |
+| fresh write margin, mean - 3 sigma of 12 dies | at least 30 mV | 86.6 mV (worst corner sf) | every corner | schematic, mismatch |
+| VWWL error, mean + 3 sigma of 8 samples | at most 20 mV | 12.2 mV (worst corner ss) | every corner | schematic, mismatch |
 | loop phase margin, worst of idle and write load | at least 45 deg | 74.8 deg (worst corner fs) | every corner | schematic |
-| standby leakage per bit (column / 16) | at most 1.2 nA | 1.58 nA, missed and open | ff | schematic |
-| average power, writes and reads alternating | at most 250 uW | 110.2 uW | tt | schematic, transistors |
+| standby leakage per bit, column with its write driver and sense stage | at most 1.2 nA | 0.854 nA | ff | schematic |
+| the same, drawn column alone (signoff/bitcol.toml) | at most 1.2 nA | 0.863 nA | ff | extracted (capacitance) |
+| the same (stretch) | at most 0.5 nA | 0.854 nA, missed | ff | schematic |
+| standby current per bit of the slice (column, write driver, sense) | | 1.73 nA | ff | schematic |
+| standby current per bit of the whole macro, IBIAS included | | 24.8 nA (19.6 of it IBIAS) | ff | schematic |
+| average power, writes and reads alternating | at most 250 uW | 112.8 uW | tt | schematic, transistors |
 | VWWL 1 us after EN with CLK parked low (project's row) | at most 20 mV | 3.7 mV (worst corner ss) | every corner | schematic |
+| first write and read after wake, data kept through standby (project's row) | 11 checks | 11 | every corner | schematic |
+| smallest control gap at the array's nodes (project's row) | at least 150 ps | 274 ps (worst corner sf) | every corner | schematic |
+| bitcell area, drawn (pitch 4.16 x 2.62 um; plan target 5 um2) | | 13.27 um2 bounding box, 10.9 um2 pitch | | layout |
 | model against extracted column, sequencer, flow | | not built yet, open | | |
 
-Per corner, the mean write margin of the dies ranges from 127 mV (ss) to 296 mV (ff) and the
-mean aged half-select SNM from 225 mV (ff) to 283 mV (ss), in the same run. The leakage row
-counts the column alone; in a scratch run the write drivers and sense stages added about
-0.8 nA a bit in standby, and the bias current of the bench flows in standby unless the bench
-stops it. The whole CI run took 78 minutes on 8 cores, against a target of 30. The time goes to
-the 60 mismatch dies of the margins bench (each a 256-cell die searched at two temperatures),
-the ten 96-cycle runs of the whole macro (14 to 18 minutes each) and the 40 samples of the wwl
-bench; no corner, sample or row is left out to shorten it.
+The margins dies fused 4 at tt (one die 5), 5 or 6 at ss and sf and 3 at ff and fs, and no die was
+rejected. Per corner the mean write margin ranges from 148 mV (sf) to 327 mV (ff) and the mean aged
+half-select SNM from 205 mV (ff) to 273 mV (ss), in the same run. The bias current flows in
+standby unless the bench stops it, so it is given apart. The whole `make test` took 72 minutes
+on 8 cores and `signoff run` cost 567 processor minutes, above the budget of 360: the 60 margins
+dies took 319, the ten whole-macro runs 193 and the 40 wwl samples 33. No corner, sample or row
+is left out to shorten it. The crossing runs of the shortest benches are in runs/crossings, the
+trim sweep of the transistor macro in runs/tmsweep and the leakage attempts in runs/leakage.
 
 ## Use
 
@@ -130,7 +140,10 @@ that failed is on the list of open items, `signoff/pending`, which CI prints.
 
 ## Status
 
-This is the first cut: the whole macro as transistors, working at the typical corner, with a
-bench for every row of the specification. What is not met or not built yet is listed, with its
-reason, in `signoff/pending`. The design review, the failures met on the way and the benches
-with their run times are in the documents Design review, Design failures and Benches.
+The whole macro is built as transistors, with the standby state of the architecture, and every
+locked row of the macro that has a bench is met at every corner on the schematic. The column is
+drawn, passes DRC and LVS, and meets its leakage row extracted. The macro's benches still simulate
+the schematic column, and the model, the sequencer, the flow and the datasheet are not built yet.
+What is not met or not built yet is listed, with its reason, in `signoff/pending`. The design
+review, the failures met on the way and the benches with their run times are in the documents
+Design review, Design failures and Benches.

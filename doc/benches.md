@@ -60,3 +60,27 @@ code is then 4 at tt and 5 or 6 at the slow corners, where dies of the margins b
 
 The func runs of this table used the first cut's macro at tt (`func` deck of 2026-12-24, one
 thread, two to six other simulations on the machine).
+
+## Run times
+
+Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit 0782dc7,
+2026-12-24, measured from its run folders (eight runs sharing 8 cores). `make test` took
+72 minutes in all, and `signoff run signoff/bitcol.toml` under half a minute.
+
+| bench | runs in the whole run | mean minutes a run | processor minutes |
+|---|---|---|---|
+| margins | 60 | 5.3 | 318.5 |
+| func_aged | 5 | 20.2 | 101.2 |
+| func | 5 | 18.4 | 92.1 |
+| wwl | 40 | 0.8 | 33.4 |
+| ctrl | 5 | 2.0 | 9.8 |
+| start | 5 | 1.7 | 8.6 |
+| access | 1 | 1.4 | 1.4 |
+| loop | 5 | 0.2 | 1.1 |
+| leak | 1 | 0.8 | 0.8 |
+| all of `signoff run signoff/osamar.toml` | 127 | | 567 |
+
+The budget is 360 processor minutes and the goal 200. The wwl bench came down from 128 to 33
+minutes. The margins bench went from about 506 to 319 minutes although its die now has twice the
+devices, because the copy of cell 0 takes the bisection and the die runs only the codes that
+decide c0, in 27 ns transients. A machine of 2 cores would need about 285 minutes for this run.
