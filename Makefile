@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # xschem exits without a netlist when HOME has no .xschem, so it gets a home of its own
 XSCHEM := HOME=$(CURDIR)/build/home PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: netlist typ tmsweep test tcltest signoff clean drawn layout picture
+.PHONY: netlist typ tmsweep mc corners test tcltest signoff clean drawn layout picture
 
 netlist: $(NETLISTS)
 
@@ -29,6 +29,21 @@ tmsweep: netlist
 build/tmsweep/%.txt: benches/tmsweep.tcl tcl/sequence.tcl tcl/kit.tcl tcl/trim.tcl spice/osamar.spice $(NETLISTS)
 	@mkdir -p build/tmsweep
 	tclsh benches/tmsweep.tcl run $* $@
+
+# the whole macro, fresh and aged, at the five corners
+CORNERS_JOBS ?= 8
+
+corners: netlist drawn build/lvs/bitcol.spice
+	signoff sim signoff/osamar.toml func func_aged -j $(CORNERS_JOBS) --out build/corners > build/corners.log 2>&1; \
+	  status=$$?; tclsh runs/corners/report.tcl build/corners runs/corners/result.txt && exit $$status
+
+# margins dies at fixed seeds at the two skewed corners
+MC_DIES ?= 100
+MC_JOBS ?= 8
+
+mc: netlist
+	signoff sim signoff/osamar.toml margins --corner sf,fs --samples $(MC_DIES) -j $(MC_JOBS) --out build/mc > build/mc.log 2>&1; \
+	  status=$$?; tclsh runs/mc/report.tcl build/mc runs/mc/result.txt && exit $$status
 
 test: tcltest signoff
 

@@ -290,9 +290,9 @@ proc die_passes {sessionName level} {
 
 # trim at 1.08 V
 # The pass is monotonic in the code. Codes at which cell 0 alone fails with 5 mV to spare are
-# failures of the die and are not simulated. The search starts one code above the lowest that
-# clears cell 0, where the die's worst cell usually sits (at code 0 if cell 0 clears it), and
-# stops once c0 is bracketed.
+# failures of the die and are not simulated. The search starts at the lowest code 40 mV or more
+# above cell 0's level, where the die's worst cell usually sits, and stops once c0 is bracketed.
+set spread 0.040
 set codes [code_levels $trim_vdd]
 set resolution [expr {$trim_vdd / 256}]
 set c0 [dict create]
@@ -304,8 +304,7 @@ foreach {side trim_temp} $trim_temps {
     osamar::command die "option temp=$trim_temp"
     set results [osamar::known_fails $codes $dynamic 0.005]
     set known [dict keys $results]
-    set lowest_code [dict size [osamar::known_fails $codes $dynamic 0]]
-    set first [expr {$lowest_code == 0 ? 0 : min($lowest_code + 1, 7)}]
+    set first [osamar::first_code $codes $dynamic $spread]
     while {[set code [osamar::next_code $results $first]] ne {}} {
         set level [lindex $codes $code]
         lassign [die_passes die $level] passed cell_passed

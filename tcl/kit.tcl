@@ -154,6 +154,7 @@ proc osamar::command {sessionName text} {
     puts $chan $text
     puts $chan "echo $marker"
     set lines {}
+    set failure ""
     while {1} {
         if {[gets $chan line] < 0} {
             error "ngspice ended during: [string range $text 0 80]"
@@ -162,10 +163,15 @@ proc osamar::command {sessionName text} {
         if {$line eq $marker} {
             break
         }
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|failed!} $line]} {
-            error "ngspice: $line (during [string range $text 0 80])"
+        if {$failure eq "" && [regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|failed!} $line]} {
+            set failure $line
         }
         lappend lines $line
+    }
+
+    # read up to the marker first, so that a caller that catches the error can go on
+    if {$failure ne ""} {
+        error "ngspice: $failure (during [string range $text 0 80])"
     }
     return $lines
 }

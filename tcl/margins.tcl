@@ -53,6 +53,24 @@ namespace eval osamar {
     return $known
   }
 
+  # where the die search starts: the lowest code at least the spread of a die's cells above
+  # cell 0's own write level, or the highest code
+  proc first_code {code_levels cell_level spread} {
+    level $cell_level "cell 0 write level"
+    level $spread spread
+    if {$code_levels eq {}} {
+      error "no code levels given"
+    }
+    set code 0
+    foreach value $code_levels {
+      if {[level $value "code level"] >= $cell_level + $spread} {
+        return $code
+      }
+      incr code
+    }
+    return [expr {$code - 1}]
+  }
+
   # c0 from finished search results, -1 when no code passes
   proc search_c0 {results} {
     if {[dict size $results] == 0} {

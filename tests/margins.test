@@ -100,6 +100,30 @@ test known-garbled {a cell level that is not a number} -body {
   osamar::known_fails $codes high 0.005
 } -returnCodes error -match glob -result {*not a number*}
 
+test first-spread {cell 0 at 0.78 V with 40 mV of spread: code 2 (0.8424 V) is the first at 0.82 V} -body {
+  osamar::first_code $codes 0.78 0.040
+} -result 2
+
+test first-exact {a code level equal to cell 0 plus the spread is taken} -body {
+  osamar::first_code $codes 0.77 0.040
+} -result 1
+
+test first-low {cell 0 well below code 0 starts at code 0} -body {
+  osamar::first_code $codes 0.70 0.040
+} -result 0
+
+test first-high {no code reaches cell 0 plus the spread: the highest code} -body {
+  osamar::first_code $codes 0.99 0.040
+} -result 7
+
+test first-garbled {a spread that is not a number} -body {
+  osamar::first_code $codes 0.78 wide
+} -returnCodes error -match glob -result {*not a number*}
+
+test first-empty {no code levels} -body {
+  osamar::first_code {} 0.78 0.040
+} -returnCodes error -match glob -result {*no code levels*}
+
 # bisection of the write level
 test bisect-pass {a pass lowers the top} -body {
   osamar::bisect {0.4 1.0} 0.7 1
