@@ -28,8 +28,11 @@ stack floats in a cell that is not read.
 A code passes when every cell of the die holds the checkerboard and then its inverse, each
 written from the opposite state by one 9.5 ns pulse. The pass is monotonic in the code, so the
 search runs only the codes that decide c0: codes at which the copy of cell 0 alone fails by 5 mV
-or more are failures without a die run, the first die run is one code above the lowest that
-clears cell 0, and the search stops once c0 is bracketed. In every die run, cell 0's result in the
+or more are failures without a die run, the first die run is at the lowest code 40 mV or more
+above cell 0's level, and the search stops once c0 is bracketed. On the 60 samples of the
+closing CI run of 0782dc7, that start takes 214 die runs where the earlier start (one code above
+the lowest that clears cell 0) took 236, with the same c0, since the start changes only the order
+of the runs. In every die run, cell 0's result in the
 die must agree with the copy wherever the level is more than 4.2 mV from the copy's trip. The
 precharge phase of the die is 3.3 ns (13 ns cycles), which moved cell 0's write level by at most
 one bisection step (2.1 mV) and no pass at the codes that bracket c0, at tt and sf, seeds 1 and 2.
@@ -57,8 +60,11 @@ code is then 4 at tt and 5 or 6 at the slow corners, where dies of the margins b
 | ctrl, sf | reltol 1e-4 instead of 1e-3 | gap_min 250.6 to 274.2 ps, within 5 ps of a 20 ps step run | yes |
 | margins, tt and sf | 13 ns die cycles instead of 20 ns | pass at the bracketing codes unchanged, cell 0 within 2.1 mV | yes |
 | margins, tt and sf | die reltol 1e-3 instead of 1e-4 | same results at seed 1, 45 % fewer iterations | no, since 1e-4 cured time-step failures in 12 of 60 samples |
+| margins, tt and ss | die reltol 1e-3, a die run that stops repeated at 1e-4 | c0 moved by one code in 3 of 18 samples (tt seed 7 hot 1 to 0, tt seed 9 cold 3 to 2, ss seed 4 cold 4 to 3), which moves the fused level by 32 mV; 55 to 60 % fewer die iterations | no |
 
-The func runs of this table used the first cut's macro at tt (`func` deck of 2026-12-24, one
+The margins run at die reltol 1e-3 was `signoff sim signoff/osamar.toml margins --samples 12` on
+2026-12-24, stopped after the 18 tt and ss samples had finished, and compared sample by sample with
+the closing CI run of 0782dc7. The func runs of this table used the first cut's macro at tt (`func` deck of 2026-12-24, one
 thread, two to six other simulations on the machine).
 
 ## Run times
@@ -84,3 +90,11 @@ The budget is 360 processor minutes and the goal 200. The wwl bench came down fr
 minutes. The margins bench went from about 506 to 319 minutes although its die now has twice the
 devices, because the copy of cell 0 takes the bisection and the die runs only the codes that
 decide c0, in 27 ns transients. A machine of 2 cores would need about 285 minutes for this run.
+
+One die run of the margins bench is 4,480 devices over 27 ns, about 1,700 iterations and 54 s of
+analysis on one thread with one other run on the machine (tt, seeds 1 and 2, 2026-12-24). A sample
+needs at least three die runs (a failing and a passing code cold, one code hot), so the 60 samples
+cost at least 160 processor minutes on a quiet machine and about twice that in a full run. The func
+macro at tt takes 9,490 accepted time points (about 99 a 20 ns cycle) and 48,760 iterations, or
+1,072 s of analysis, of which 979 s is device evaluation (ngspice `rusage all` on the func deck of
+the closing CI run, rerun on 2026-12-24 with five other simulations on the machine).
