@@ -316,8 +316,11 @@ reviewed against the specification alone, by reading and arithmetic without simu
      - The die and the one-cell deck use ideal tap levels, while the real WWL may sit up to 20 mV
        off its tap, which can move the fused code by one step.
      - moderate
-     - Planned: margins with VWWL moved by the wwl error bound in the pessimistic direction.
-     - Open (listed in signoff/pending).
+     - The margins bench also gives the write margin with VWWL 20 mV (the wwl_error limit) below
+       its tap and the aged half-select SNM with VWWL 20 mV above it. The trim itself needs no
+       offset, because a tester searches c0 on the real level.
+     - ``margins`` bench (``wm_fresh_low_mv``, ``hs_snm_aged_high_mv``); at sf, seeds 1 and 2,
+       the SNM fell by 9 to 10 mV and stayed above 258 mV.
    * - E3
      - A die that is read only after its second write could hide a failing first write.
      - moderate
@@ -363,6 +366,8 @@ reviewed against the specification alone, by reading and arithmetic without simu
      - The rule that skips codes cell 0 fails by 5 mV is checked only at levels the die runs, so
        a die that writes cell 0 more easily than its copy would go unseen.
      - minor
-     - Planned: one die run at the highest skipped code, which cell 0 must fail. The copy and
-       the die agreed within 1 mV where checked (tt and sf, seed 1).
-     - Open (listed in signoff/pending).
+     - One die run at the highest skipped code, which the die and cell 0 in it must fail, as a
+       check run of the margins bench (``MARGINS_SKIP_CHECK=1``), outside CI because it adds a
+       die run to a sample.
+     - runs/skip_check: sf and ss, seeds 1 and 2, code 1 skipped cold, and the die and cell 0
+       failed there in every case.
