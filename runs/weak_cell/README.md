@@ -30,21 +30,23 @@ is not built).
 ## Pulse write levels
 
 The trim and the margins write with a 9.5 ns WWL pulse in both directions, and the kit draws w and
-l as well as delvto and factuo. `pulse.tcl` therefore measures the write level that the trim
-sees. Its deck is the one-cell deck of the margins bench without the mismatch copy: one cell with
-its write driver and its WWL driver stage, the row's 15 other cells as WWL load, 11 fF on each
-bitline and 13 ns cycles. The lowest WWL that writes a 1 and the lowest that writes a 0 are
-bisected together, first nominally and then with each of the 32 drawn parameters of the cell's
-eight devices moved by 2 sigma in turn (alters on the kit's PSP instances, read back after each
-alter). The slopes are scaled by the kit's sigmas (tcl/sensitivity.tcl), which are delvto 3.9 mV um
-(NMOS) and 2.2 mV um (PMOS) over sqrt(W L), factuo 0.5 % um and 0.33 % um over sqrt(W L), and
-4 nm in w and 2 nm in l for every size. The nominal trip is found again on the same grid as the
-moved trips, so the bisection's resolution is 0.04 mV a trip and 0.02 mV a sigma in a slope.
+l as well as delvto and factuo. `pulse.tcl` therefore measures the write level that the trim sees.
+Its deck is the one-cell deck of the margins bench without the mismatch copy: one cell with its
+write driver and its WWL driver stage, the row's 15 other cells as WWL load, 11 fF on each bitline
+and 13 ns cycles. The lowest WWL that writes a 1 and the lowest that writes a 0 are bisected
+together, first nominally and then with each of the 32 drawn parameters of the cell's eight devices
+moved by 2 sigma in turn (alters on the kit's PSP instances, read back after each alter). The
+slopes are scaled by the kit's sigmas (tcl/sensitivity.tcl), which are delvto 3.9 mV um (NMOS) and
+2.2 mV um (PMOS) over sqrt(W L), factuo 0.5 % um and 0.33 % um over sqrt(W L), and 4 nm in w and 2
+nm in l for every size. A draw of 200 NMOS of 0.2 by 0.13 um in the kit's mismatch corner (a
+scratch deck, seed 7) gave a spread of 24.7 mV, 0.033 and 3.9 nm against 24.2 mV, 0.031 and 4 nm.
+The nominal trip is found again on the same grid as the moved trips, so the bisection's resolution
+is 0.04 mV a trip and 0.02 mV a sigma in a slope.
 
 The most probable point at 3 sigma of the direction with the higher 3 sigma level is then
-simulated, and so are the shifts that the func benches use now (tcl/sequence.tcl). Run:
-`tclsh runs/weak_cell/pulse.tcl sf tt` on 2026-12-24, schematic netlists, output in
-`result_pulse.txt` (438 transients and about 8.5 minutes a corner on one thread of a loaded machine).
+simulated, and so are the shifts that the func benches use now (tcl/sequence.tcl). Run: `tclsh
+runs/weak_cell/pulse.tcl sf tt` on 2026-12-24, schematic netlists, output in `result_pulse.txt`
+(438 transients and about 8.5 minutes a corner on one thread of a loaded machine).
 
 | corner | nominal, write 1 / write 0 | sigma, write 1 / write 0 | new point | present shifts |
 |---|---|---|---|---|
@@ -55,13 +57,13 @@ The levels are the write level of the shifted cell (the higher of its two direct
 sigma position is that of its write of a 1. The two directions are mirror images and have the same
 nominal level and sigma within 1 mV, and the write of a 1 binds by 0.6 mV at sf. The W and L draws
 add 0.1 mV to the sigma (21.07 to 21.14 mV for the write of a 1 at sf), and with delvto and factuo
-alone the pulse level has a sigma 0.6 mV above the 20.5 mV of the DC trip.
-A longer access or pull-down device writes more easily at the minimum length of 0.13 um, because
-its threshold falls with length there.
+alone the pulse level has a sigma 0.6 mV above the 20.5 mV of the DC trip. At the minimum length of
+0.13 um a slightly longer NMOS conducts more in the kit's models (reverse short-channel effect), so
+a longer access device eases the write and a longer pull-down resists it.
 
 The new point at sf moves xm6 by +67.4 mV and factuo 0.986, xm2 by -16.7 mV, xm5 by +15.6 mV, xm3
-by -0.9 mV, and every w and l by less than 0.2 sigma (0.6 nm). The present shifts already sit at
-2.99 sigma of the pulse write level at sf and at 2.96 sigma at tt, 0.4 mV and 1.1 mV below the new
-point, which is far below one trim step (32 mV at 1.08 V). The shifts in tcl/sequence.tcl are
-therefore kept. Whether 3 sigma is the worst cell of the margins dies is still to be checked
+by -0.9 mV, and every w and l by less than 0.2 sigma (0.62 nm at most). The present shifts already
+sit at 2.99 sigma of the pulse write level at sf and at 2.96 sigma at tt, 0.4 mV and 1.1 mV below
+the new point, which is far below one trim step (32 mV at 1.08 V). The shifts in tcl/sequence.tcl
+are therefore kept. Whether 3 sigma is the worst cell of the margins dies is still to be checked
 against `make mc`.
