@@ -23,9 +23,9 @@ schematic netlists, output in `result.txt`.
 
 The direction hardly changes between corners. The benches use the sf shifts, where the write
 binds: delvto -15.7 mV, -0.9 mV, +19.9 mV and +66.9 mV on M2, M3, M5 and M6, and factuo 1.0028,
-1.0008, 0.9979 and 0.9867. The sigma counts delvto and factuo only, not the kit's W and L draws,
-and the 3 sigma point has not yet been compared with the worst cell of the margins dies (make mc
-is not built).
+1.0008, 0.9979 and 0.9867. This sigma counts delvto and factuo only. The pulse write levels
+below add the W and L draws and both directions, and the 3 sigma point has not yet been compared
+with the worst cell of the margins dies.
 
 ## Pulse write levels
 
