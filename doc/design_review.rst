@@ -339,9 +339,12 @@ reviewed against the specification alone, by reading and arithmetic without simu
      - The write-weak shifts come from DC sensitivities of one direction without the kit's W and
        L draws, while the trim uses a 9.5 ns pulse in both directions.
      - moderate
-     - Planned: sensitivities of the bisected pulse trip in both directions with dw and dl, and
-       a check that the shifted cell's pulse trip lies at the intended sigma.
-     - Open (listed in signoff/pending with ``make mc``).
+     - Sensitivities of the bisected 9.5 ns pulse trip in both directions to all four drawn
+       parameters (w, l, delvto, factuo) of every cell device. The present shifts put the cell at
+       2.99 sigma of its pulse write level at sf (2.96 at tt), 0.4 mV from the new 3 sigma point,
+       so they stay. The drivers' own draws are not in that sigma.
+     - runs/weak_cell (``pulse.tcl``, ``result_pulse.txt``, sf and tt); the comparison with the
+       dies' fused codes is in runs/mc.
    * - E6
      - EN rising with CLK low and WE high fires a write from the transparent latches, and EN
        falling inside a write cuts the pulse short.
