@@ -11,6 +11,10 @@ set includes [join [lmap file $netlists {string cat ".include \"$file\""}] \n]
 set dir [osamar::workdir margins]
 set trim_vdd 1.08
 set trim_temps {cold -40 hot 85}
+
+# The _low and _high figures put VWWL off its tap by the wwl_error limit, on the side that
+# hurts each margin.
+set wwl_error 0.020
 set shunt ".options rshunt=1e12 reltol=1e-4"
 
 proc code_levels {supply} {
@@ -317,6 +321,18 @@ foreach {side trim_temp} $trim_temps {
     }
     puts "trim search $side, pass by code: [join [lmap {code passed} [lsort -stride 2 -integer $results] {string cat $code=$passed[expr {$code in $known ? "(cell 0)" : ""}]}]]"
     dict set c0 $side [osamar::search_c0 $results]
+
+    # MARGINS_SKIP_CHECK=1 (runs/skip_check) also runs the die at the highest code that the
+    # cell 0 rule skipped, where cell 0 and so the die must fail
+    if {[info exists ::env(MARGINS_SKIP_CHECK)] && $known ne {}} {
+        set skipped [tcl::mathfunc::max {*}$known]
+        lassign [die_passes die [lindex $codes $skipped]] passed cell_passed
+        puts "skip_check_$side: code $skipped, die [expr {$passed ? "writes" : "fails"}], cell 0 [expr {$cell_passed ? "writes" : "fails"}]"
+        puts "skip_check_${side}_ok = [expr {!$passed && !$cell_passed}]"
+        if {$passed || $cell_passed} {
+            error "code $skipped was skipped by the cell 0 rule, but cell 0 writes in the die there"
+        }
+    }
 }
 set fused [osamar::fused_code [dict get $c0 cold] [dict get $c0 hot]]
 set code [expr {$fused < 0 ? 7 : $fused}]
@@ -333,13 +349,15 @@ set fused_level [lindex [code_levels $vdd] $code]
 lassign [dynamic_trips cell0 $vdd] lowest_1 lowest_0
 puts "wwl_min_write1_mv = [format %.1f [expr {$lowest_1 * 1e3}]]"
 puts "wwl_min_write0_mv = [format %.1f [expr {$lowest_0 * 1e3}]]"
-puts "wm_fresh_mv = [format %.2f [expr {($fused_level - [osamar::worse_direction $lowest_1 $lowest_0]) * 1e3}]]"
+set write_margin [expr {$fused_level - [osamar::worse_direction $lowest_1 $lowest_0]}]
+puts "wm_fresh_mv = [format %.2f [expr {$write_margin * 1e3}]]"
+puts "wm_fresh_low_mv = [format %.2f [expr {($write_margin - $wwl_error) * 1e3}]]"
 
 # aged half-select SNM: WWL at the fused level, both bitlines held at VDD through 10 ohm, no
 # pull-down
 osamar::command cell0 "alter vlevel1 dc=$fused_level\nalter vwen dc=0\nalter rh 10\nalter rhb 10"
 set step [format %.4g [expr {$vdd / 120}]]
-set margins {}
+set margins [dict create]
 foreach stored {1 0} aged {{xm1 xm4} {xm3 xm2}} {
     set text ""
     set checks {}
@@ -359,14 +377,18 @@ foreach stored {1 0} aged {{xm1 xm4} {xm3 xm2}} {
             puts "aged_q${stored}_${device}_delvto_mv = [format %.3f [expr {$read * 1e3}]]"
         }
     }
-    set forced [file join $dir butterfly_${stored}_q.txt]
-    set read [file join $dir butterfly_${stored}_qb.txt]
-    osamar::command cell0 "alter rfq 1e-3\ndc vfq 0 $vdd $step\nwrdata $forced v(qb)\nalter rfq 1e12"
-    osamar::command cell0 "alter rfqb 1e-3\ndc vfqb 0 $vdd $step\nwrdata $read v(q)\nalter rfqb 1e12"
-    set margin [osamar::lobe_margin $stored [osamar::largest_square [osamar::read_curve $forced] [osamar::read_curve $read]]]
-    puts "hs_snm_q${stored}_mv = [format %.2f [expr {$margin * 1e3}]]"
-    lappend margins $margin
+    foreach case {fused high} level [list $fused_level [expr {$fused_level + $wwl_error}]] {
+        set forced [file join $dir butterfly_${case}_${stored}_q.txt]
+        set read [file join $dir butterfly_${case}_${stored}_qb.txt]
+        osamar::command cell0 "alter vlevel1 dc=$level"
+        osamar::command cell0 "alter rfq 1e-3\ndc vfq 0 $vdd $step\nwrdata $forced v(qb)\nalter rfq 1e12"
+        osamar::command cell0 "alter rfqb 1e-3\ndc vfqb 0 $vdd $step\nwrdata $read v(q)\nalter rfqb 1e12"
+        set margin [osamar::lobe_margin $stored [osamar::largest_square [osamar::read_curve $forced] [osamar::read_curve $read]]]
+        puts "hs_snm_[expr {$case eq "high" ? "high_" : ""}]q${stored}_mv = [format %.2f [expr {$margin * 1e3}]]"
+        dict lappend margins $case $margin
+    }
 }
 report_usage cell0 cell0
 osamar::finish cell0
-puts "hs_snm_aged_mv = [format %.2f [expr {[osamar::aged_snm {*}$margins] * 1e3}]]"
+puts "hs_snm_aged_mv = [format %.2f [expr {[osamar::aged_snm {*}[dict get $margins fused]] * 1e3}]]"
+puts "hs_snm_aged_high_mv = [format %.2f [expr {[osamar::aged_snm {*}[dict get $margins high]] * 1e3}]]"
