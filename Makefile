@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # xschem exits without a netlist when HOME has no .xschem, so it gets a home of its own
 XSCHEM := HOME=$(CURDIR)/build/home PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: netlist typ tmsweep test tcltest signoff clean drawn layout picture
+.PHONY: netlist typ tmsweep test tcltest signoff clean drawn layout picture pex
 
 netlist: $(NETLISTS)
 
@@ -29,6 +29,20 @@ tmsweep: netlist
 build/tmsweep/%.txt: benches/tmsweep.tcl tcl/sequence.tcl tcl/kit.tcl tcl/trim.tcl spice/osamar.spice $(NETLISTS)
 	@mkdir -p build/tmsweep
 	tclsh benches/tmsweep.tcl run $* $@
+
+# the extracted column with its write driver and sense stage, one simulation a corner
+PEX_JOBS ?= 2
+PEX_CORNERS ?= tt ss ff sf fs
+
+pex: netlist drawn build/lvs/bitcol.spice
+	signoff extract signoff/osamar.toml bitcol
+	rm -f $(PEX_CORNERS:%=build/pex/%.txt)
+	$(MAKE) -j$(PEX_JOBS) $(PEX_CORNERS:%=build/pex/%.txt)
+	PDK_ROOT=$(PDK_ROOT) tclsh runs/pex/run.tcl report $(PEX_CORNERS)
+
+build/pex/%.txt: runs/pex/run.tcl tcl/pex.tcl tcl/sequence.tcl tcl/kit.tcl build/extracted/bitcol.spice
+	@mkdir -p build/pex
+	PDK_ROOT=$(PDK_ROOT) tclsh runs/pex/run.tcl corner $* $@
 
 test: tcltest signoff
 

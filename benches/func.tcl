@@ -13,7 +13,9 @@ set condition [osamar::condition]
 set vdd [dict get $condition vdd]
 set temp [dict get $condition temp]
 set cells {bitcol rowdec wwlgen wdrv sense ctrl}
-set includes [join [lmap file [osamar::netlists $cells] {string cat ".include \"$file\""}] \n]
+set netlists [osamar::netlists $cells]
+set includes [join [lmap file $netlists {string cat ".include \"$file\""}] \n]
+set devices [osamar::column_devices $netlists]
 set dir [osamar::workdir func-$mode]
 
 proc write_deck {path text} {
@@ -28,7 +30,7 @@ proc write_deck {path text} {
 # code's level: 1, 0, 1 from a stored 0, so both directions are written at every code.
 # A corner run has no mismatch, so the write-weak cell stands for the die.
 proc trim_deck {temp} {
-    global includes
+    global includes devices
     set deck "* trim search on one cell at $temp C\n[osamar::header]\n$includes\n"
     append deck ".param vsup=1.08 vww=0.7776\n.temp $temp\n"
     append deck "vsup vdd 0 {vsup}\n"
@@ -57,7 +59,7 @@ proc trim_deck {temp} {
     append deck ".control\n"
     for {set code 0} {$code < 8} {incr code} {
         append deck "alterparam vww=[expr {(0.72 + 0.03 * $code) * 1.08}]\nreset\n"
-        append deck "[osamar::weak_lines xcol.x0]tran 0.1n 90n 0 1n\n"
+        append deck "[osamar::weak_lines xcol [dict get $devices 0]]tran 0.1n 90n 0 1n\n"
         foreach check {1 2 3} time {49n 69n 89n} {
             append deck "meas tran q_${code}_$check find v(xcol.q0) at=$time\n"
         }
@@ -69,7 +71,7 @@ proc trim_deck {temp} {
 set c0 {}
 foreach side {cold hot} trim_temp {-40 85} {
     set log [osamar::ngspice [write_deck [file join $dir trim_$side.sp] [trim_deck $trim_temp]]]
-    osamar::check_weak $log xcol.x0
+    osamar::check_weak $log xcol [dict get $devices 0]
     set values [osamar::values $log]
     set passes {}
     for {set code 0} {$code < 8} {incr code} {
@@ -114,7 +116,7 @@ if {$mode eq "aged"} {
     set text ""
     foreach state {fresh aged} {
         if {$state eq "aged"} {
-            append text [osamar::aging xcell1 1] [osamar::aging xcell0 0]
+            append text [osamar::aging xcell1 [osamar::bitcell_map] 1] [osamar::aging xcell0 [osamar::bitcell_map] 0]
         }
         foreach {stored device source levels} $probes {
             foreach {name level} $levels {
@@ -123,10 +125,14 @@ if {$mode eq "aged"} {
             append text "op\nlet i_${state}_${device}_q$stored = abs(i($source))\nprint i_${state}_${device}_q$stored\n"
         }
     }
-    foreach {stored devices} {1 {xm1 pmos xm4 nmos} 0 {xm3 pmos xm2 nmos}} {
-        foreach {device type} $devices {
-            append text "print @n.xcell$stored.$device.nsg13_lv_$type\[delvto\]\n"
+    set names {}
+    foreach stored {1 0} {
+        foreach {device type} [osamar::aged_devices $stored] {
+            lappend names [osamar::psp_name xcell$stored [osamar::bitcell_map] $device]
         }
+    }
+    foreach name $names {
+        append text "print $name\[delvto\]\n"
     }
     append deck ".control\n$text.endc\n.end\n"
     set log [osamar::ngspice [write_deck [file join $dir aging.sp] $deck]]
@@ -140,21 +146,21 @@ if {$mode eq "aged"} {
             puts "aged_${device}_q${stored}_ratio = [format %.4f $ratio]"
         }
     }
-    osamar::check_aged $log "aging check" {xcell1|xcell0}
+    osamar::check_aged $log "aging check" $names
 }
 
 # whole macro
 set deck "* osamar at code $code, $mode\n[osamar::header]\n$includes\n"
 append deck ".include \"[file join $osamar::root spice osamar.spice]\"\n"
-append deck [osamar::macro_bench $vdd $temp $code $mode]
+append deck [osamar::macro_bench $vdd $temp $code $mode $devices]
 set log [osamar::ngspice [write_deck [file join $dir macro.sp] $deck]]
 set values [osamar::values $log]
 
 # the macro's own aged devices, one cell of each stored value
 if {$mode eq "aged"} {
-    osamar::check_aged $log macro {xdut\.xcol0\.x0|xdut\.xcol1\.x0}
+    osamar::check_aged $log macro [osamar::aged_names $devices]
 }
-osamar::check_weak $log xdut.xcol15.x15 [expr {$mode eq "aged" ? [dict keys [osamar::aged_devices [osamar::checker 15 15]]] : {}}]
+osamar::check_weak $log xdut.xcol15 [dict get $devices 15] [expr {$mode eq "aged" ? [dict keys [osamar::aged_devices [osamar::checker 15 15]]] : {}}]
 
 set result [osamar::score $values $vdd]
 foreach miss [lrange [dict get $result misses] 0 9] {

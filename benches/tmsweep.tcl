@@ -43,12 +43,14 @@ proc run_code {stem result} {
     set ::env(CORNER) [dict get $case process]
 
     set cells {bitcol rowdec wwlgen wdrv sense ctrl}
-    set includes [join [lmap file [osamar::netlists $cells] {string cat ".include \"$file\""}] \n]
+    set netlists [osamar::netlists $cells]
+    set includes [join [lmap file $netlists {string cat ".include \"$file\""}] \n]
+    set devices [osamar::column_devices $netlists]
     set cycles [osamar::hammer_cycles $hammer_row $hammer_byte $hammer_count]
     set deck "* osamar test-mode sequence at $::env(CORNER), $temp C, code $code\n[osamar::header]\n$includes\n"
     append deck ".include \"[file join $osamar::root spice osamar.spice]\"\n"
     append deck [string map [list "\n.endc\n" "\nrusage totanalysis traniter accept rejected\n.endc\n"] \
-                     [osamar::sequence_bench $vdd $temp $code $cycles]]
+                     [osamar::sequence_bench $vdd $temp $code $cycles $devices]]
 
     set dir [file join $build $name]
     file mkdir $dir
@@ -57,7 +59,7 @@ proc run_code {stem result} {
     set start [clock milliseconds]
     set log [osamar::ngspice $path]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    osamar::check_weak $log xdut.xcol15.x15
+    osamar::check_weak $log xdut.xcol15 [dict get $devices 15]
     set values [osamar::values $log]
 
     # The operating point must already sit at the code, since the run simulates no t_code.

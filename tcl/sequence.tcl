@@ -1,5 +1,7 @@
 # the func sequence: stimulus of the whole macro and the scoring of its reads
 
+source [file join [file dirname [info script]] column.tcl]
+
 namespace eval osamar {
     variable period 20.0
     variable edge 0.1
@@ -165,30 +167,41 @@ proc osamar::bench_deck {vdd temp code cycles options save before after} {
     return $text
 }
 
-# the func sequence with the write-weak cell, fresh or aged, and the power window
-proc osamar::macro_bench {vdd temp code mode} {
+# the func sequence with the write-weak cell, fresh or aged, and the power window; devices
+# is the column's cell map from column_devices
+proc osamar::macro_bench {vdd temp code mode devices} {
     variable period
     set aged [expr {$mode eq "aged" ? [dict keys [aged_devices [checker 15 15]]] : {}}]
     set before ""
     if {$mode eq "aged"} {
-        append before [aging_lines]
-        foreach {cell devices} {xcol0.x0 {xm3 pmos xm2 nmos} xcol1.x0 {xm1 pmos xm4 nmos}} {
-            foreach {device type} $devices {
-                append before "print @n.xdut.$cell.$device.nsg13_lv_$type\[delvto\]\n"
-            }
+        append before [aging_lines $devices]
+        foreach name [aged_names $devices] {
+            append before "print $name\[delvto\]\n"
         }
     }
-    append before [weak_lines xdut.xcol15.x15 $aged]
+    append before [weak_lines xdut.xcol15 [dict get $devices 15] $aged]
     set after "meas tran ivdd_p1 avg i(vsup) from=0 to=[format %gn [expr {32 * $period}]]\n"
     bench_deck $vdd $temp $code [cycles] "" i(vsup) $before $after
 }
 
+# the aged devices read back from the macro: row 0 of column 0 (stores 0) and of column 1
+# (stores 1)
+proc osamar::aged_names {devices} {
+    set names {}
+    foreach column {0 1} {
+        foreach {device type} [aged_devices [checker 0 $column]] {
+            lappend names [psp_name xdut.xcol$column [dict get $devices 0] $device]
+        }
+    }
+    return $names
+}
+
 # +30 mV |Vt| on the pull-up and pull-down that hold the stored checkerboard
-proc osamar::aging_lines {} {
+proc osamar::aging_lines {devices} {
     set text ""
     for {set column 0} {$column < 16} {incr column} {
         for {set row 0} {$row < 16} {incr row} {
-            append text [aging xdut.xcol$column.x$row [checker $row $column]]
+            append text [aging xdut.xcol$column [dict get $devices $row] [checker $row $column]]
         }
     }
     return $text
@@ -204,23 +217,34 @@ proc osamar::finite {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
-# the four aged devices of two cells, read back after the alter; delvto is zero in a corner run
-proc osamar::check_aged {log where cells} {
-    set shifts [regexp -all -inline -line "^@n\\.(?:$cells)\\.\\S+\\\[delvto\\\]\\s*=\\s*(\\S+)" $log]
-    if {[llength $shifts] != 8} {
-        error "$where: [expr {[llength $shifts] / 2}] aged delvto values printed, not 4"
+# the aged devices named, each read back once at 30 mV after the alter; delvto is zero in a
+# corner run
+proc osamar::check_aged {log where names} {
+    if {![llength $names]} {
+        error "$where: no aged device to check"
     }
-    foreach {- value} $shifts {
+    set printed [regexp -all -inline -line -nocase {^(@n\.\S+)\[delvto\]\s*=\s*(\S+)} $log]
+    foreach name $names {
+        set values {}
+        foreach {- found value} $printed {
+            if {[string equal -nocase $found $name]} {
+                lappend values $value
+            }
+        }
+        if {[llength $values] != 1} {
+            error "$where: $name\[delvto\] printed [llength $values] times, not once"
+        }
+        set value [lindex $values 0]
         if {![finite $value] || abs($value - 0.03) > 1e-9} {
-            error "$where: an aged device has delvto = $value, not 0.03"
+            error "$where: $name has delvto = $value, not 0.03"
         }
     }
 }
 
-proc osamar::aging {cell q} {
+proc osamar::aging {prefix cell q} {
     set text ""
     foreach {device type} [aged_devices $q] {
-        append text "alter @n.$cell.$device.nsg13_lv_$type\[delvto\]=0.03\n"
+        append text "alter [psp_name $prefix $cell $device]\[delvto\]=0.03\n"
     }
     return $text
 }
@@ -265,12 +289,12 @@ namespace eval osamar {
 
 # alter lines that shift a cell to the write-weak cell, on top of any aging of its devices,
 # and print lines that read every shifted value back
-proc osamar::weak_lines {cell {aged {}}} {
+proc osamar::weak_lines {prefix cell {aged {}}} {
     variable weak_cell
     set text ""
     foreach {device type delvto factuo} $weak_cell {
         set shift [expr {$device in $aged ? $delvto + 0.03 : $delvto}]
-        set name "@n.$cell.$device.nsg13_lv_$type"
+        set name [psp_name $prefix $cell $device]
         append text "alter $name\[delvto\]=$shift\nalter $name\[factuo\]=$factuo\n"
         append text "print $name\[delvto\]\nprint $name\[factuo\]\n"
     }
@@ -278,12 +302,13 @@ proc osamar::weak_lines {cell {aged {}}} {
 }
 
 # fails unless the log holds every shifted value of the write-weak cell as intended
-proc osamar::check_weak {log cell {aged {}}} {
+proc osamar::check_weak {log prefix cell {aged {}}} {
     variable weak_cell
     foreach {device type delvto factuo} $weak_cell {
         set expected [dict create delvto [expr {$device in $aged ? $delvto + 0.03 : $delvto}] factuo $factuo]
+        set name [psp_name $prefix $cell $device]
         foreach param {delvto factuo} {
-            set pattern "@n.[string map {. \\.} $cell].$device.nsg13_lv_$type\\\[$param\\\]\\s*=\\s*(\\S+)"
+            set pattern "^[string map {. \\.} $name]\\\[$param\\\]\\s*=\\s*(\\S+)"
             set found [regexp -all -inline -line -nocase $pattern $log]
             if {![llength $found]} {
                 error "write-weak cell: $device $param was not read back"
@@ -329,9 +354,9 @@ proc osamar::hammer_cycles {row byte count} {
 
 # any sequence, fresh, with VWWL sampled before the first access to show that the operating
 # point is at the code
-proc osamar::sequence_bench {vdd temp code cycles} {
+proc osamar::sequence_bench {vdd temp code cycles devices} {
     # The tighter reltol keeps the time step from collapsing on ctrl's ACCB at tt, 1.08 V, -40 C.
-    bench_deck $vdd $temp $code $cycles " reltol=1e-4" v(xdut.vwwl) [weak_lines xdut.xcol15.x15] \
+    bench_deck $vdd $temp $code $cycles " reltol=1e-4" v(xdut.vwwl) [weak_lines xdut.xcol15 [dict get $devices 15]] \
         "meas tran vwwl_start find v(xdut.vwwl) at=5n\n"
 }
 
