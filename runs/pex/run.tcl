@@ -94,7 +94,7 @@ proc deck {corner vdd temp code cycles} {
     append text ".ic [join $ic "\n+ "]\n"
     append text ".save v(q) [join [lmap row [osamar::indices 16] {string cat v(rwl$row)}]]\n"
 
-    append text ".control\ntran 0.1n [format %gn $stop] 0 0.5n\n"
+    append text ".control\ntran 0.01n [format %gn $stop] 0 0.02n\n"
     set previous {}
     set index 0
     foreach cycle $cycles {
@@ -141,7 +141,7 @@ proc run_corner {corner result} {
     append text "bits_ok = [dict get $score bits_ok]\nreads = [dict get $score reads]\n"
     append text "slowest_row = [dict get $score slowest_row]\nt_read_ns = [format %.4f [dict get $score read_ns]]\n"
     append text "minutes = [format %.2f $minutes]\n"
-    foreach {label name} {{Total analysis time \(seconds\)} analysis_s {Transient iterations} iterations \
+    foreach {label name} {{Transient iterations} iterations \
                           {Accepted timepoints} accepted {Rejected timepoints} rejected} {
         if {[regexp -line "^$label = (\\S+)" $log - figure]} {
             append text "$name = $figure\n"
@@ -157,6 +157,9 @@ proc run_corner {corner result} {
 # one table of every corner; fails unless every corner read every bit right
 proc report {corners} {
     global root build
+    if {![llength $corners]} {
+        error "no corner to report"
+    }
     set text "corner vdd temp code bits_ok reads slowest_row t_read_ns minutes\n"
     set failed {}
     foreach corner $corners {
