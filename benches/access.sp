@@ -84,7 +84,7 @@ xqn15 qn15 q15 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
 .save v(clk) v(xdut.rwl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 + v(q12) v(q13) v(q14) v(q15) v(xdut.xcol0.q15)
-.tran 0.1n 40n 0 0.5n
+.tran 0.01n 40n 0 0.02n
 
 .meas tran t_clk when v(clk)='vsup/2' fall=1 from=20n
 .meas tran t_rwl when v(xdut.rwl15)='vsup/2' rise=1 from=20n
