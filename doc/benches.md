@@ -1,8 +1,10 @@
 # Benches
 
-Every bench is listed in `signoff/osamar.toml` (the macro, on the schematic netlists) or
-`signoff/bitcol.toml` (the drawn column, on its extracted netlist) and is run by `signoff` at the
-corners of its rows. Decks are plain ngspice. func, func_aged and margins are Tcl commands,
+Every bench is listed in `signoff/osamar.toml` (the macro) or `signoff/bitcol.toml` (the drawn
+column alone) and is run by `signoff` at the corners of its rows. In both, the column (bitcol) is
+the extracted netlist of its drawn layout (capacitance only), and every other block is its
+schematic netlist. The aging and the write-weak alters find a cell's eight devices in the column
+by their connections (tcl/column.tcl), because the extracted column numbers its devices afresh. Decks are plain ngspice. func, func_aged and margins are Tcl commands,
 because their trim searches decide each next simulation from the last one.
 
 | bench | kind | circuit | prints |
@@ -10,7 +12,7 @@ because their trim searches decide each next simulation from the last one.
 | func | command | trim search on the write-weak cell (row 0 of one column with its write driver, 1.08 V, -40 and 85 C, codes 0 to 7, writes 1, 0, 1 at each), then the whole macro at the fused code for 96 cycles from an operating point, every cell at the inverse of the checkerboard and the write-weak cell at row 15, column 15 | bits_ok, fused_code, power_uw, c0_cold, c0_hot |
 | func_aged | command | the same, with +30 mV on the pull-up and pull-down that hold each cell's checkerboard value; the aged currents of both stored values and the aged DELVTO of two cells of the macro are read back | bits_ok, aged_pu_q1_ratio, aged_pd_q1_ratio, aged_pu_q0_ratio, aged_pd_q0_ratio |
 | access | deck | the macro at code 7: a write of zeros into row 15, then its read | t_access_ns (RWL 50 % to the slowest Q 50 %), t_clk_q_ns (CLK 50 % falling to the slowest Q 50 %) |
-| margins | command | a 256-cell die with its own mismatch, 16 rows on their own WWL driver stages at an ideal level and every cell on its own bitline pair and write driver: its fused code from die transients, then cell 0's fresh write margin and aged half-select SNM in a one-cell deck that copies the drawn values of cell 0, its write driver and its row driver | wm_fresh_mv, hs_snm_aged_mv, fused_code, c0_cold, c0_hot, rejected, copied_values, the aged DELVTO read back |
+| margins | command | a 256-cell die with its own mismatch, 16 rows on their own WWL driver stages at an ideal level and every cell on its own bitline pair and write driver: its fused code from die transients, then cell 0's fresh write margin and aged half-select SNM in a one-cell deck that copies the drawn values of cell 0, its write driver and its row driver; also both margins with VWWL 20 mV (the wwl_error limit) off its tap on the side that hurts each | wm_fresh_mv, hs_snm_aged_mv, wm_fresh_low_mv, hs_snm_aged_high_mv, fused_code, c0_cold, c0_hot, rejected, copied_values, the aged DELVTO read back |
 | wwl | deck and post | wwlgen with its rail, rowdec, one row of 16 cells on its wordline wire and 16 write drivers; EN rises, codes 0 to 7 upward, then 7 to 0, 0 to 7 and 7 to 4, each held for t_code before full-row writes | err_mv, settle_ns per step, en_settle_ns, tail_vds and pass_vsg at codes 0 and 7 |
 | loop | deck and post | wwlgen with its rail, the loop broken at FB at the rail's far end (Middlebrook's double injection), codes 0 and 7, idle and under write load | pm_deg (worst), ugf_mhz |
 | leak | deck and post | one column with its own write driver and sense stage in the standby state, every current into the column counted (VDD pin, WBL, WBLB, RBL), both uniform data states at both D values; beside it the slice on one VDD source and the whole macro in standby | i_per_bit_na (the worse state), i_slice_per_bit_na, i_macro_per_bit_na |
@@ -57,6 +59,7 @@ code is then 4 at tt and 5 or 6 at the slow corners, where dies of the margins b
 | func, tt | trtol 10 | bits unchanged, power 110.16 to 109.65 uW, 6 % fewer iterations | no |
 | wwl, ff and ss | edges only in measured cycles, 3 ns step limit, one write cycle after single-code steps | err_mv within 0.003 mV, settling within 0.7 ns; 11,597 to 2,565 time points at ff | yes |
 | wwl, ff and ss | 10 ns step limit | settle_ns moved 1.17 ns | no |
+| access, ss, extracted column | 20 ps step limit instead of 0.5 ns | t_access 0.665 to 0.948 ns, t_clk_q 1.953 to 2.181 ns; a 10 ps limit gives 0.946 and 2.176 ns | yes, the 0.5 ns limit read the access short |
 | ctrl, sf | reltol 1e-4 instead of 1e-3 | gap_min 250.6 to 274.2 ps, within 5 ps of a 20 ps step run | yes |
 | margins, tt and sf | 13 ns die cycles instead of 20 ns | pass at the bracketing codes unchanged, cell 0 within 2.1 mV | yes |
 | margins, tt and sf | die reltol 1e-3 instead of 1e-4 | same results at seed 1, 45 % fewer iterations | no, since 1e-4 cured time-step failures in 12 of 60 samples |
@@ -98,3 +101,18 @@ cost at least 160 processor minutes on a quiet machine and about twice that in a
 macro at tt takes 9,490 accepted time points (about 99 a 20 ns cycle) and 48,760 iterations, or
 1,072 s of analysis, of which 979 s is device evaluation (ngspice `rusage all` on the func deck of
 the closing CI run, rerun on 2026-12-24 with five other simulations on the machine).
+
+## Make targets
+
+Runs that CI cannot hold are make targets, and their results are committed under runs/.
+
+| target | what it runs | results |
+|---|---|---|
+| `make corners` | func and func_aged at the five corners through `signoff sim` | runs/corners |
+| `make mc` | margins dies at sf and fs, 100 each by default (`MC_DIES`) | runs/mc |
+| `make tmsweep` | the transistor macro at 1.08 V, -40 and 85 C, every code, pattern and half-select hammer | runs/tmsweep |
+| `make pex` | the extracted column with its write driver and sense stage, every row written and read at each corner | runs/pex |
+| `make layout` | the drawn column's DRC, LVS, extraction and leakage row (signoff/bitcol.toml) | doc/bitcol.png |
+
+The codes that the cell 0 rule of the margins search skips are checked from the other side by a
+run of the margins bench with `MARGINS_SKIP_CHECK=1` (runs/skip_check).

@@ -158,3 +158,8 @@ The first bitcell had an M1.b notch, diffusion widenings 0.04 um from the gates 
 well tie 0.31 um from the pull-ups where pSD.i and pSD.d1 need 0.33 um, and moving the wordline
 stack left an M1 pad under the minimum area (M1.d). Contacts sit 0.14 um from the gates, the cell
 is 2.62 um high and the pad is larger.
+
+## Access time read short
+The access bench limited the time step to 0.5 ns while it measured a delay under 1 ns, so the
+interpolated crossing read the access at ss 0.28 ns short (0.665 against 0.948 ns on the extracted
+column). The step limit is 20 ps, which agrees with a 10 ps run within 2 ps.
