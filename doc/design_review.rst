@@ -84,8 +84,9 @@ First review
        under-reported silently.
      - moderate
      - Record the shares of dies with c0 = 0, with c0 >= 6 and rejected, per corner.
-     - ``make mc`` (not built yet; listed as an open item). The ``margins`` bench prints
-       ``c0_cold``, ``c0_hot`` and ``rejected`` for every sample meanwhile.
+     - ``make mc`` (runs/mc): 50 dies at sf and 50 at fs, none at c0 = 0, none at c0 >= 6 and
+       none rejected. The ``margins`` bench prints ``c0_cold``, ``c0_hot`` and ``rejected`` for
+       every sample.
    * - B1
      - Ten whole-macro runs, 60 margin samples and 40 level samples exceed the 30 minute CI
        target.
@@ -102,7 +103,8 @@ First review
      - Design target of 60 mV mean - 3 sigma at fs hot and sf cold, the fused code's spread
        included.
      - ``margins`` bench at every corner (rows ``hs_snm_aged``, ``write_margin``); ``make mc``
-       with 200 dies (not built yet).
+       (runs/mc) ran 50 dies at sf and 50 at fs of its 200: aged HS-SNM mean - 3 sigma 215.7 mV
+       at sf and 158.3 mV at fs.
    * - B3
      - With b = 0.8 the OTA input at code 0, ss, 1.08 V, -40 C leaves the tail almost no drain
        voltage, and at code 7 the pass device has 76 mV across it.
@@ -247,7 +249,8 @@ as a changed plan against the specification.
      - The cell at row 15, column 15 of func and func_aged is shifted 3 sigma of its write trip
        along the most probable direction, and the one-cell trim runs on the same shifted cell.
      - ``func`` and ``func_aged`` benches (fused code 4 at tt and 5 at sf); the shifts come from
-       runs/weak_cell. The check against the worst cell of ``make mc`` waits for that target.
+       runs/weak_cell. Against ``make mc`` (runs/mc): at sf 23 of 50 dies fuse 5 like the
+       weak cell and 27 fuse 6, so the weak cell stands near the median die's worst cell.
    * - C10
      - The first cut's CI took 101.5 minutes on 8 cores and about 806 processor minutes.
      - serious
@@ -311,7 +314,9 @@ reviewed against the specification alone, by reading and arithmetic without simu
      - serious
      - None to the row, which the specification defines at each die's own fused code. The
        distribution of fused codes and the margins at code 7 are to come from ``make mc``.
-     - Open: ``make mc`` is not built (listed in signoff/pending).
+     - ``make mc`` (runs/mc): no die of 50 at sf or 50 at fs fuses 7 (sf fuses 5 or 6, fs 3), so
+       the margins at code 7 are not reached there. The full 100 and 100 are not run yet
+       (signoff/pending).
    * - E2
      - The die and the one-cell deck use ideal tap levels, while the real WWL may sit up to 20 mV
        off its tap, which can move the fused code by one step.
@@ -334,7 +339,8 @@ reviewed against the specification alone, by reading and arithmetic without simu
      - moderate
      - The cell stays at the plan's worst cell of a 256-cell die; every code up to 7 is run on
        the transistor macro by ``make tmsweep``.
-     - ``make tmsweep`` (runs/tmsweep); ``make mc`` for the share of dies at c0 >= 6 (open).
+     - ``make tmsweep`` (runs/tmsweep); ``make mc`` (runs/mc): no die at c0 >= 6 of 50 at sf
+       and 50 at fs.
    * - E5
      - The write-weak shifts come from DC sensitivities of one direction without the kit's W and
        L draws, while the trim uses a 9.5 ns pulse in both directions.
