@@ -63,44 +63,55 @@ and Q[7:0].
 ## Results
 
 Every figure below is from the run of `.ci/run` (`make test`: the Tcl tests, then `signoff run
-signoff/bitcol.toml` and `signoff run signoff/osamar.toml`) on a clean clone of commit 0782dc7 with
+signoff/bitcol.toml` and `signoff run signoff/osamar.toml`) on a clean clone of commit ec3a85b with
 an empty HOME, 2026-12-24, ngspice 45 with the kit's models. The column's configuration ended in
 SIGNOFF PASS and the macro's in SIGNOFF OPEN (only the rows of the model, the sequencer and the
-flow are open, as listed in `signoff/pending`). The macro's figures are from the schematic
-netlists; the column leakage of the drawn column is from its extracted netlist.
+flow are open, as listed in `signoff/pending`). In func, func_aged, access, leak, start and ctrl the
+column is the extracted netlist of the drawn column (capacitance only) and the other blocks are
+schematics; the margins, wwl and loop benches hold no column and run on schematics.
 
 | figure | limit | result | corner | netlist |
 |---|---|---|---|---|
-| checkerboard and inverse, bits read right (func) | 768 | 768 | tt, ss, ff, sf, fs | schematic, transistors |
-| the same, aged +30 mV (func_aged) | 768 | 768 | tt, ss, ff, sf, fs | schematic, transistors |
-| fused code of the func trim (write-weak cell) | | 4 at tt, 6 at ss, 3 at ff, 5 at sf, 3 at fs | each | schematic |
-| read access, RWL 50 % to Q 50 % | at most 5 ns | 0.65 ns | ss | schematic, transistors |
-| clock to Q, CLK 50 % falling to Q 50 % | ports table: 5 ns | 1.91 ns | ss | schematic, transistors |
+| checkerboard and inverse, bits read right (func) | 768 | 768 | tt, ss, ff, sf, fs | extracted column, transistors |
+| the same, aged +30 mV (func_aged) | 768 | 768 | tt, ss, ff, sf, fs | extracted column, transistors |
+| fused code of the func trim (write-weak cell) | | 4 at tt, 6 at ss, 3 at ff, 5 at sf, 3 at fs | each | extracted column |
+| read access, RWL 50 % to Q 50 % | at most 5 ns | 0.948 ns | ss | extracted column, transistors |
+| clock to Q, CLK 50 % falling to Q 50 % | ports table: 5 ns | 2.181 ns | ss | extracted column, transistors |
 | aged half-select SNM, mean - 3 sigma of 12 dies | at least 30 mV | 172.7 mV (worst corner ff) | every corner | schematic, mismatch |
 | the same at 1.08 V (stretch) | at least 60 mV | 177.1 mV (worst corner fs) | ss, sf, fs | schematic, mismatch |
+| the same with VWWL 20 mV above its tap | | 164.3 mV (worst corner ff) | every corner | schematic, mismatch |
 | fresh write margin, mean - 3 sigma of 12 dies | at least 30 mV | 86.6 mV (worst corner sf) | every corner | schematic, mismatch |
+| the same with VWWL 20 mV below its tap | | 66.6 mV (worst corner sf) | every corner | schematic, mismatch |
 | VWWL error, mean + 3 sigma of 8 samples | at most 20 mV | 12.2 mV (worst corner ss) | every corner | schematic, mismatch |
 | loop phase margin, worst of idle and write load | at least 45 deg | 74.8 deg (worst corner fs) | every corner | schematic |
-| standby leakage per bit, column with its write driver and sense stage | at most 1.2 nA | 0.854 nA | ff | schematic |
+| standby leakage per bit, column with its write driver and sense stage | at most 1.2 nA | 0.843 nA | ff | extracted column |
 | the same, drawn column alone (signoff/bitcol.toml) | at most 1.2 nA | 0.863 nA | ff | extracted (capacitance) |
-| the same (stretch) | at most 0.5 nA | 0.854 nA, missed | ff | schematic |
-| standby current per bit of the slice (column, write driver, sense) | | 1.73 nA | ff | schematic |
-| standby current per bit of the whole macro, IBIAS included | | 24.8 nA (19.6 of it IBIAS) | ff | schematic |
-| average power, writes and reads alternating | at most 250 uW | 112.8 uW | tt | schematic, transistors |
-| VWWL 1 us after EN with CLK parked low (project's row) | at most 20 mV | 3.7 mV (worst corner ss) | every corner | schematic |
-| first write and read after wake, data kept through standby (project's row) | 11 checks | 11 | every corner | schematic |
-| smallest control gap at the array's nodes (project's row) | at least 150 ps | 274 ps (worst corner sf) | every corner | schematic |
+| the same (stretch) | at most 0.5 nA | 0.843 nA, missed | ff | extracted column |
+| standby current per bit of the slice (column, write driver, sense) | | 1.72 nA | ff | extracted column |
+| standby current per bit of the whole macro, IBIAS included | | 24.8 nA (19.6 of it IBIAS) | ff | extracted column |
+| average power, writes and reads alternating | at most 250 uW | 116.8 uW | tt | extracted column, transistors |
+| VWWL 1 us after EN with CLK parked low (project's row) | at most 20 mV | 3.7 mV (worst corner ss) | every corner | extracted column |
+| first write and read after wake, data kept through standby (project's row) | 11 checks | 11 | every corner | extracted column |
+| smallest control gap at the array's nodes (project's row) | at least 150 ps | 174 ps (worst corner sf) | every corner | extracted column |
 | bitcell area, drawn (pitch 4.16 x 2.62 um; plan target 5 um2) | | 13.27 um2 bounding box, 10.9 um2 pitch | | layout |
 | model against extracted column, sequencer, flow | | not built yet, open | | |
 
 The margins dies fused 4 at tt (one die 5), 5 or 6 at ss and sf and 3 at ff and fs, and no die was
-rejected. Per corner the mean write margin ranges from 148 mV (sf) to 327 mV (ff) and the mean aged
-half-select SNM from 205 mV (ff) to 273 mV (ss), in the same run. The bias current flows in
-standby unless the bench stops it, so it is given apart. The whole `make test` took 72 minutes
-on 8 cores and `signoff run` cost 567 processor minutes, above the budget of 360: the 60 margins
-dies took 319, the ten whole-macro runs 193 and the 40 wwl samples 33. No corner, sample or row
-is left out to shorten it. The crossing runs of the shortest benches are in runs/crossings, the
-trim sweep of the transistor macro in runs/tmsweep and the leakage attempts in runs/leakage.
+rejected. The bias current flows in standby unless the bench stops it, so it is given apart. On the
+schematic column the access bench gives 0.523 and 1.699 ns at ss (`signoff sim` with
+`--schematic`, 2026-12-24). The 0.65 ns given here before came from a 0.5 ns time-step limit that
+read the access short. The whole `make test` took
+65 minutes on 8 cores and `signoff run` cost 504 processor minutes, above the budget of 360: the
+60 margins dies took 253, the ten whole-macro runs 195 and the 40 wwl samples 34. No corner,
+sample or row is left out to shorten it.
+
+Runs that CI cannot hold are committed under runs/: `make corners` (the whole macro fresh and aged
+at the five corners, runs/corners), `make mc` (50 margins dies at sf and 50 at fs of its default
+100 and 100, runs/mc: write margin mean - 3 sigma 66.0 mV at sf, aged HS-SNM 158.3 mV at fs, no
+die at c0 = 0 or c0 >= 6 and none rejected), `make pex` (the extracted column written and read at
+every corner, runs/pex), `make tmsweep` (runs/tmsweep), the crossings of the shortest benches
+(runs/crossings), the leakage attempts (runs/leakage) and the check of the codes that the margins
+search skips (runs/skip_check).
 
 ## Use
 
@@ -141,9 +152,9 @@ that failed is on the list of open items, `signoff/pending`, which CI prints.
 ## Status
 
 The whole macro is built as transistors, with the standby state of the architecture, and every
-locked row of the macro that has a bench is met at every corner on the schematic. The column is
-drawn, passes DRC and LVS, and meets its leakage row extracted. The macro's benches still simulate
-the schematic column, and the model, the sequencer, the flow and the datasheet are not built yet.
+locked row of the macro that has a bench is met at every corner, with the drawn column extracted
+in every bench that holds it. The column passes DRC and LVS. The model, the sequencer, the flow
+and the datasheet are not built yet.
 What is not met or not built yet is listed, with its reason, in `signoff/pending`. The design
 review, the failures met on the way and the benches with their run times are in the documents
 Design review, Design failures and Benches.

@@ -72,27 +72,27 @@ thread, two to six other simulations on the machine).
 
 ## Run times
 
-Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit 0782dc7,
+Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit ec3a85b,
 2026-12-24, measured from its run folders (eight runs sharing 8 cores). `make test` took
-72 minutes in all, and `signoff run signoff/bitcol.toml` under half a minute.
+65 minutes in all, and `signoff run signoff/bitcol.toml` under half a minute.
 
 | bench | runs in the whole run | mean minutes a run | processor minutes |
 |---|---|---|---|
-| margins | 60 | 5.3 | 318.5 |
-| func_aged | 5 | 20.2 | 101.2 |
-| func | 5 | 18.4 | 92.1 |
-| wwl | 40 | 0.8 | 33.4 |
-| ctrl | 5 | 2.0 | 9.8 |
+| margins | 60 | 4.2 | 252.5 |
+| func | 5 | 19.7 | 98.7 |
+| func_aged | 5 | 19.3 | 96.3 |
+| wwl | 40 | 0.8 | 33.6 |
+| ctrl | 5 | 2.0 | 10.0 |
 | start | 5 | 1.7 | 8.6 |
-| access | 1 | 1.4 | 1.4 |
-| loop | 5 | 0.2 | 1.1 |
+| access | 1 | 2.8 | 2.8 |
+| loop | 5 | 0.2 | 1.2 |
 | leak | 1 | 0.8 | 0.8 |
-| all of `signoff run signoff/osamar.toml` | 127 | | 567 |
+| all of `signoff run signoff/osamar.toml` | 127 | | 504 |
 
-The budget is 360 processor minutes and the goal 200. The wwl bench came down from 128 to 33
-minutes. The margins bench went from about 506 to 319 minutes although its die now has twice the
-devices, because the copy of cell 0 takes the bisection and the die runs only the codes that
-decide c0, in 27 ns transients. A machine of 2 cores would need about 285 minutes for this run.
+The budget is 360 processor minutes and the goal 200. The margins bench came down from 319
+minutes (closing CI run of 0782dc7) to 253 with the search start 40 mV above cell 0's level. The
+extracted column made func and func_aged about 1 minute a run slower, and the access bench's
+20 ps step doubled its time. A machine of 2 cores would need about 250 minutes for this run.
 
 One die run of the margins bench is 4,480 devices over 27 ns, about 1,700 iterations and 54 s of
 analysis on one thread with one other run on the machine (tt, seeds 1 and 2, 2026-12-24). A sample
