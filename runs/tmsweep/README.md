@@ -60,33 +60,25 @@ The deck sets reltol to 1e-4, because with the default the time step collapsed o
 
 ## Results
 
-The runs of 2026-12-24 used the schematic netlists of `make netlist`. The whole tt sweep at -40 C
-was run, and two codes of sf at -40 C. The per-code targets were built two at a time, then the
-table was written:
+The runs of 2026-12-24 used the schematic netlists of `make netlist`. The whole tt sweep at both
+temperatures was run with `make tmsweep TMSWEEP_CASES="tt_m40 tt_85" TMSWEEP_JOBS=8` (16 runs,
+35 minutes on 8 cores), which wrote `results.md`. Two codes of sf at -40 C were run earlier
+(`make build/tmsweep/sf_m40_2.txt build/tmsweep/sf_m40_4.txt`, with the SPICE_USERINIT_DIR and
+PDK that `make tmsweep` sets); their table is in the version of `results.md` of commit b352940,
+since the report writes only the cases it is given.
 
-```
-make tmsweep TMSWEEP_CASES=tt_m40
-make build/tmsweep/sf_m40_2.txt build/tmsweep/sf_m40_4.txt
-tclsh benches/tmsweep.tcl report tt_m40 sf_m40
-```
-
-The second line needs the SPICE_USERINIT_DIR and PDK that `make tmsweep` sets. `results.md` holds
-the tables, and the report exits with an error because the other cases and codes are missing.
-
-| corner | c0 | fused code (this temperature alone) | half-select |
+| corner | c0 | fused code | half-select |
 |---|---|---|---|
-| tt, -40 C | 2 | 4 | pass at every code |
-| sf, -40 C | 3 or 4 (code 3 not run) | 5 or 6 | pass at codes 2 and 4 |
+| tt, -40 C and 85 C | 2 cold, 0 hot | 4, as the func bench's trim fuses at tt | pass at every code at both temperatures |
+| sf, -40 C | 3 or 4 (code 3 not run) | 5 or 6 (this temperature alone) | pass at codes 2 and 4 |
 
 At tt, -40 C, every miss is the write-weak cell, and every other cell writes at code 0. At code 0
 it keeps its 1 when the pattern writes a 0 (the read before the hammer finds 1.08 V). At code 1 it
-takes the 0 but not the hammered 1, its hard direction. From code 2 every write passes. At sf,
--40 C, code 2 fails the same way as tt at code 0, with the pattern's 0 not written, and code 4
-passes. Codes below 2 drive a lower WWL and are taken to fail, so c0 at cold sf lies one or two
-codes above that at cold tt.
+takes the 0 but not the hammered 1, its hard direction. From code 2 every write passes. At 85 C
+every code writes. At sf, -40 C, code 2 fails the same way as tt at code 0, with the pattern's 0
+not written, and code 4 passes.
 
-tt at 85 C, fs at 85 C and sf at -40 C at codes 0, 1, 3, 5, 6 and 7 were not run, so no fused
-code of a die from both temperatures exists yet.
+fs at 85 C and sf at -40 C at codes 0, 1, 3, 5, 6 and 7 were not run.
 
 ## Cost
 
