@@ -37,13 +37,17 @@ corners: netlist drawn build/lvs/bitcol.spice
 	signoff sim signoff/osamar.toml func func_aged -j $(CORNERS_JOBS) --out build/corners > build/corners.log 2>&1; \
 	  status=$$?; tclsh runs/corners/report.tcl build/corners runs/corners/result.txt && exit $$status
 
-# margins dies at fixed seeds at the two skewed corners
-MC_DIES ?= 100
+# margins dies at fixed seeds at the two skewed corners, in draws of 50 dies a corner that fit
+# 90 minutes on 8 cores: make mc (seeds 1 to 50), then make mc MC_DRAW=2 (seeds 20001 to 20050);
+# the table covers every draw run so far
+MC_DIES ?= 50
 MC_JOBS ?= 8
+MC_DRAW ?= 1
 
 mc: netlist
-	signoff sim signoff/osamar.toml margins --corner sf,fs --samples $(MC_DIES) -j $(MC_JOBS) --out build/mc > build/mc.log 2>&1; \
-	  status=$$?; tclsh runs/mc/report.tcl build/mc runs/mc/result.txt && exit $$status
+	signoff sim signoff/osamar.toml margins --corner sf,fs --samples $(MC_DIES) $(if $(filter-out 1,$(MC_DRAW)),--seed $(MC_DRAW)) \
+	  -j $(MC_JOBS) --out build/mc/draw$(MC_DRAW) > build/mc-draw$(MC_DRAW).log 2>&1; \
+	  status=$$?; tclsh runs/mc/report.tcl $$(ls -d build/mc/draw*) runs/mc/result.txt && exit $$status
 
 # the extracted column with its write driver and sense stage, one simulation a corner
 PEX_JOBS ?= 2

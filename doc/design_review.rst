@@ -255,8 +255,11 @@ as a changed plan against the specification.
      - The first cut's CI took 101.5 minutes on 8 cores and about 806 processor minutes.
      - serious
      - The margins die, the wwl bench and the func tolerances were measured and cut where the
-       time went; the table of benches gives each one's processor minutes.
-     - Benches document (run times); the CI run of the README.
+       time went; the table of benches gives each one's processor minutes. The budget of 360
+       minutes is not met (504 in the closing CI run of ec3a85b). Three attempts on the margins
+       search and one on func's integration method are recorded, and the row stays open.
+     - Benches document (run times); runs/ci_cost (copies of the die's worst cells, 24 samples
+       against the CI run); the CI run of the README.
    * - D1
      - EN falling after a read with CLK parked low lets the RBL pull-down trip the sense stage
        while QLE is still open, so Q latches 0.

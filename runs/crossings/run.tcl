@@ -16,7 +16,8 @@ set crossings {
     ff_passive_wc {ff 1.32  85 wcs wcs}
 }
 
-# bench kind file post; a deck's .include lines are kept with their paths made absolute
+# bench kind file post-or-arguments; a deck's .include lines are kept with their paths made
+# absolute. func, the whole macro, runs only when BENCHES names it.
 set benches {
     loop    deck    benches/loop.sp    {tclsh benches/loop_post.tcl}
     start   deck    benches/start.sp   {}
@@ -25,6 +26,7 @@ set benches {
     access  deck    benches/access.sp  {}
     wwl     deck    benches/wwl.sp     {tclsh benches/wwl_post.tcl}
     margins command benches/margins.tcl {}
+    func    command benches/func.tcl   fresh
 }
 set mismatch {wwl margins}
 
@@ -44,7 +46,7 @@ set failures 0
 foreach name $chosen {
     lassign [dict get $crossings $name] process vdd temp res cap
     foreach {bench kind path post} $benches {
-        if {[info exists env(BENCHES)] && $bench ni $env(BENCHES)} {
+        if {[info exists env(BENCHES)] ? $bench ni $env(BENCHES) : $bench eq "func"} {
             continue
         }
         if {![file exists $path]} {
@@ -86,7 +88,7 @@ foreach name $chosen {
             close $file
             array set env [list SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_CORNER $name \
                                SIGNOFF_PROCESS $process SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp SIGNOFF_SEED 1]
-            set status [catch {exec tclsh $path > [file join $dir run.log] 2>@1}]
+            set status [catch {exec tclsh $path {*}$post > [file join $dir run.log] 2>@1}]
             set log [read [set file [open [file join $dir run.log]]]]
             close $file
             foreach variable {SIGNOFF_HEADER SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED} {

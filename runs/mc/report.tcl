@@ -1,17 +1,22 @@
-# make mc's table: every die of the margins runs under a folder, then each corner's statistics
-# usage: tclsh runs/mc/report.tcl RUN_FOLDER RESULT_FILE
+# make mc's table: every die of the margins runs under the folders of its draws, then each
+# corner's statistics
+# usage: tclsh runs/mc/report.tcl RUN_FOLDER [RUN_FOLDER ...] RESULT_FILE
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tcl kit.tcl]
 source [file join $root tcl population.tcl]
-lassign $argv folder result
-if {$result eq ""} {
-    error "usage: report.tcl RUN_FOLDER RESULT_FILE"
+if {[llength $argv] < 2} {
+    error "usage: report.tcl RUN_FOLDER \[RUN_FOLDER ...\] RESULT_FILE"
 }
-
-set logs [glob -nocomplain -directory [file join $folder spec margins] */command.log]
-if {$logs eq {}} {
-    error "no margins runs under $folder"
+set folders [lrange $argv 0 end-1]
+set result [lindex $argv end]
+set logs {}
+foreach folder $folders {
+    set found [glob -nocomplain -directory [file join $folder spec margins] */command.log]
+    if {$found eq {}} {
+        error "no margins runs under $folder"
+    }
+    lappend logs {*}$found
 }
 
 # dies by corner, in seed order
@@ -21,11 +26,14 @@ foreach log $logs {
     if {![regexp {^(\w+)_sample_(\d+)$} $name - corner seed]} {
         error "unexpected run folder $name"
     }
+    if {[dict exists $dies $corner $seed]} {
+        error "$corner seed $seed is in two draws"
+    }
     dict set dies $corner $seed $log
 }
 
 set out [open $result w]
-puts $out "# margins dies of make mc, read from $folder by runs/mc/report.tcl"
+puts $out "# margins dies of make mc, read from [join $folders {, }] by runs/mc/report.tcl"
 puts $out [format "%-6s %5s %7s %6s %6s %9s %13s %17s" corner seed c0_cold c0_hot fused rejected wm_fresh_mv hs_snm_aged_mv]
 set stopped {}
 set summary [dict create]

@@ -57,6 +57,7 @@ code is then 4 at tt and 5 or 6 at the slow corners, where dies of the margins b
 | func, tt | no time-step limit instead of 1 ns | slower (over 20 min against 15.7 min) | no |
 | func, tt | abstol 1e-10, vntol 1e-5 | bits unchanged, power unchanged, 3 % fewer iterations | no |
 | func, tt | trtol 10 | bits unchanged, power 110.16 to 109.65 uW, 6 % fewer iterations | no |
+| func, tt, extracted column | method trap instead of gear | reads unchanged (within 7.4 mV), power 116.83 to 118.23 uW; 7,621 accepted time points against 9,393, 9 % less analysis time | no, the power moved 1.4 uW |
 | wwl, ff and ss | edges only in measured cycles, 3 ns step limit, one write cycle after single-code steps | err_mv within 0.003 mV, settling within 0.7 ns; 11,597 to 2,565 time points at ff | yes |
 | wwl, ff and ss | 10 ns step limit | settle_ns moved 1.17 ns | no |
 | access, ss, extracted column | 20 ps step limit instead of 0.5 ns | t_access 0.665 to 0.948 ns, t_clk_q 1.953 to 2.181 ns; a 10 ps limit gives 0.946 and 2.176 ns | yes, the 0.5 ns limit read the access short |
@@ -68,7 +69,9 @@ code is then 4 at tt and 5 or 6 at the slow corners, where dies of the margins b
 The margins run at die reltol 1e-3 was `signoff sim signoff/osamar.toml margins --samples 12` on
 2026-12-24, stopped after the 18 tt and ss samples had finished, and compared sample by sample with
 the closing CI run of 0782dc7. The func runs of this table used the first cut's macro at tt (`func` deck of 2026-12-24, one
-thread, two to six other simulations on the machine).
+thread, two to six other simulations on the machine), except the trap run, which reran the tt
+macro deck of the closing CI run of ec3a85b beside the same deck at gear, both with `rusage all`
+added, two other simulations on the machine (2026-12-24).
 
 ## Run times
 
@@ -93,6 +96,13 @@ The budget is 360 processor minutes and the goal 200. The margins bench came dow
 minutes (closing CI run of 0782dc7) to 253 with the search start 40 mV above cell 0's level. The
 extracted column made func and func_aged about 1 minute a run slower, and the access bench's
 20 ps step doubled its time. A machine of 2 cores would need about 250 minutes for this run.
+
+Three attempts on the margins bench are recorded. The search start 40 mV above cell 0's level
+was taken (319 to 253 minutes). A die reltol of 1e-3 moved c0 in 3 of 18 samples and was not
+taken (table above). Copies of the die's worst cells in the one-cell deck cut the die runs at ss
+and sf by 20 % with the same fused codes, but cost the same processor minutes, and were not taken
+(runs/ci_cost). On func, the trap method was not taken because it moved the power. The budget of
+360 minutes is therefore not met, and the row stays open in signoff/pending with its figure.
 
 One die run of the margins bench is 4,480 devices over 27 ns, about 1,700 iterations and 54 s of
 analysis on one thread with one other run on the machine (tt, seeds 1 and 2, 2026-12-24). A sample

@@ -27,9 +27,14 @@ seed 1 for the mismatch benches (wwl and margins, one sample each). The control 
 | margins fused_code | 3 | 3 | 5 | 2 |
 | margins wm_fresh_mv, one die (>= 30) | 208.2 | 246.8 | 114.8 | 281.9 |
 | margins hs_snm_aged_mv, one die (>= 30) | 208.6 | 276.9 | 298.6 | 229.3 |
+| func bits_ok (768) | 768 | 768 | 768 | 768 |
+| func fused_code | 3 | 3 | 6 | 3 |
+| func power_uw | 96.91 | 141.05 | 96.02 | 135.91 |
 
-No block stopped working and no row was missed at a crossing. The whole macro (func) was not run
-at the crossings. The first pass of the runner reported the wwl runs as failed, because its filter
+No block stopped working and no row was missed at a crossing. The whole macro (func, fresh, on
+the schematic column) ran later at each crossing through `BENCHES=func tclsh runs/crossings/run.tcl
+CROSSING`, one process a crossing, on 2026-12-24. Every one of the 768 bits was read right at
+each crossing. The first pass of the runner reported the wwl runs as failed, because its filter
 took the post script's comment "largest error" for an ngspice error; the filter now matches only
 error lines.
 
