@@ -342,8 +342,10 @@ reviewed against the specification alone, by reading and arithmetic without simu
      - moderate
      - The cell stays at the plan's worst cell of a 256-cell die; every code up to 7 is run on
        the transistor macro by ``make tmsweep``.
-     - ``make tmsweep`` (runs/tmsweep); ``make mc`` (runs/mc): no die at c0 >= 6 of 50 at sf
-       and 50 at fs.
+     - ``make tmsweep`` (runs/tmsweep): every code 0 to 7 run at tt (-40 and 85 C), fs (85 C)
+       and sf (-40 C), no half-selected bit flipped at any; at sf the macro's c0 is 4, one code
+       above the func trim's, so the func bench runs the weak cell one code under the
+       macro's own fuse. ``make mc`` (runs/mc): no die at c0 >= 6 of 50 at sf and 50 at fs.
    * - E5
      - The write-weak shifts come from DC sensitivities of one direction without the kit's W and
        L draws, while the trim uses a 9.5 ns pulse in both directions.

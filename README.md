@@ -106,11 +106,11 @@ read the access short. The whole `make test` took
 sample or row is left out to shorten it.
 
 Runs that CI cannot hold are committed under runs/: `make corners` (the whole macro fresh and aged
-at the five corners, runs/corners), `make mc` (50 margins dies at sf and 50 at fs of its default
-100 and 100, runs/mc: write margin mean - 3 sigma 66.0 mV at sf, aged HS-SNM 158.3 mV at fs, no
+at the five corners, runs/corners), `make mc` (its first draw, 50 margins dies at sf and 50 at fs of
+the 100 and 100 of two draws, runs/mc: write margin mean - 3 sigma 66.0 mV at sf, aged HS-SNM 158.3 mV at fs, no
 die at c0 = 0 or c0 >= 6 and none rejected), `make pex` (the extracted column written and read at
-every corner, runs/pex), `make tmsweep` (runs/tmsweep), the crossings of the shortest benches
-(runs/crossings), the leakage attempts (runs/leakage) and the check of the codes that the margins
+every corner, runs/pex), `make tmsweep` (every code on the transistor macro at tt, fs 85 C and sf -40 C,
+runs/tmsweep), the crossings of the shortest benches, the whole macro among them (runs/crossings), the attempt at a cheaper margins search (runs/ci_cost), the leakage attempts (runs/leakage) and the check of the codes that the margins
 search skips (runs/skip_check).
 
 ## Use

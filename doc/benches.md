@@ -119,7 +119,7 @@ Runs that CI cannot hold are make targets, and their results are committed under
 | target | what it runs | results |
 |---|---|---|
 | `make corners` | func and func_aged at the five corners through `signoff sim` | runs/corners |
-| `make mc` | margins dies at sf and fs, 100 each by default (`MC_DIES`) | runs/mc |
+| `make mc` | margins dies at sf and fs in draws of 50 a corner (`make mc`, then `make mc MC_DRAW=2`), 100 each in all | runs/mc |
 | `make tmsweep` | the transistor macro at 1.08 V, -40 and 85 C, every code, pattern and half-select hammer | runs/tmsweep |
 | `make pex` | the extracted column with its write driver and sense stage, every row written and read at each corner | runs/pex |
 | `make layout` | the drawn column's DRC, LVS, extraction and leakage row (signoff/bitcol.toml) | doc/bitcol.png |

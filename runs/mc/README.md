@@ -1,6 +1,7 @@
 # Margins dies
 
-`make mc` runs the margins bench on dies at fixed seeds at the two skewed corners, sf (1.08 V,
+`make mc` runs the margins bench on dies at fixed seeds at the two skewed corners, in draws of 50
+dies a corner (`make mc` for seeds 1 to 50, `make mc MC_DRAW=2` for seeds 20001 to 20050), at sf (1.08 V,
 -40 C, where the write binds) and fs (1.08 V, 85 C, where the half-select binds), and
 `report.tcl` tabulates every die's c0 cold and hot, fused code, rejection, fresh write margin and
 aged half-select SNM, then each corner's mean, sigma (of the sample) and mean - 3 sigma with the
@@ -9,10 +10,13 @@ hot c0, which the fuse rule takes.
 
 ## Results
 
-Run on 2026-12-24 as `make mc MC_DIES=50 MC_JOBS=6` at commit 47aedc3 (schematic netlists of
-bitcell, wdrv and wwldrv), seeds 1 to 50 at each corner: 50 dies at sf and 50 at fs, half of the
-100 and 100 that the target runs by default. The run took 63 minutes on 8 cores shared with two
-other simulations, 375 processor minutes (3.7 a die). `result.txt` is the table it wrote.
+Draw 1 was run on 2026-12-24 as `make mc MC_DIES=50 MC_JOBS=6` at commit 47aedc3, when the
+target still ran one draw of `MC_DIES` dies, on the schematic netlists of bitcell, wdrv and
+wwldrv: seeds 1 to 50 at each corner, half of the 100 and 100 of the two draws. It took 63
+minutes on 8 cores shared with two other simulations, 375 processor minutes (3.7 a die).
+`result.txt` is the table it wrote. Draw 2 is not run yet. It was started on 2026-12-24 beside
+make tmsweep and stopped after 8 of its 100 runs, for lack of time before the closing CI run,
+and its runs are not in the table.
 
 | corner | dies | write margin, mean / sigma / mean - 3 sigma | aged HS-SNM, mean / sigma / mean - 3 sigma | fused codes | c0 = 0 | c0 >= 6 | rejected |
 |---|---|---|---|---|---|---|---|

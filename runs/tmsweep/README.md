@@ -60,30 +60,27 @@ The deck sets reltol to 1e-4, because with the default the time step collapsed o
 
 ## Results
 
-The runs of 2026-12-24 used the schematic netlists of `make netlist`. The whole tt sweep at both
+The runs of 2026-12-24 used the schematic netlists of `make netlist`. The tt sweep at both
 temperatures was run with `make tmsweep TMSWEEP_CASES="tt_m40 tt_85" TMSWEEP_JOBS=8` (16 runs,
-35 minutes on 8 cores), which wrote `results.md`. Two codes of sf at -40 C were run earlier
-(`make build/tmsweep/sf_m40_2.txt build/tmsweep/sf_m40_4.txt`, with the SPICE_USERINIT_DIR and
-PDK that `make tmsweep` sets); their table is in the version of `results.md` of commit b352940,
-since the report writes only the cases it is given.
+35 minutes on 8 cores), and fs at 85 C and sf at -40 C with `make tmsweep TMSWEEP_CASES="fs_85
+sf_m40" TMSWEEP_JOBS=8` (16 runs, 55 minutes on 8 cores, for part of it shared with eight margins
+runs; each run took 23 to 24 minutes). `results.md` was then written for all four cases by
+`tclsh benches/tmsweep.tcl report tt_m40 tt_85 fs_85 sf_m40`.
 
 | corner | c0 | fused code | half-select |
 |---|---|---|---|
 | tt, -40 C and 85 C | 2 cold, 0 hot | 4, as the func bench's trim fuses at tt | pass at every code at both temperatures |
-| sf, -40 C | 3 or 4 (code 3 not run) | 5 or 6 (this temperature alone) | pass at codes 2 and 4 |
+| fs, 85 C | 0 | 2 (this temperature alone) | pass at every code |
+| sf, -40 C | 4 | 6 (this temperature alone) | pass at every code |
 
 At tt, -40 C, every miss is the write-weak cell, and every other cell writes at code 0. At code 0
 it keeps its 1 when the pattern writes a 0 (the read before the hammer finds 1.08 V). At code 1 it
 takes the 0 but not the hammered 1, its hard direction. From code 2 every write passes. At 85 C
-every code writes. At sf, -40 C, code 2 fails the same way as tt at code 0, with the pattern's 0
-not written, and code 4 passes.
+every code writes, at tt and at fs. At sf, -40 C, codes 0 to 3 fail and code 4 passes.
 
-fs at 85 C and sf at -40 C at codes 0, 1, 3, 5, 6 and 7 were not run.
-
-## Cost
-
-Each run is 41 cycles (830 ns). On the shared machine, with two to five other simulations on the
-8 cores, a run took 790 to 971 s of one thread (19 to 24 s a cycle). The reltol of 1e-4 costs
-that much: code 1 at tt, -40 C took 533 s with the default, with 746 rejected time points against
-2914, and every one of its 544 read samples agreed within 25 pV. The whole target is 32 runs,
-about 8 processor-hours, so `TMSWEEP_JOBS=8` on an idle 8-core machine takes about an hour.
+At sf the transistor macro needs one code more than the func bench's trim, which puts c0 cold at
+3 and fuses 5. The trim writes its cell with an ideal pulse at each code's level, and the
+write-weak cell's pulse level at sf (873.8 mV, runs/weak_cell) lies 1 mV under code 3 (874.8 mV),
+so in the macro, with VWWL from wwlgen and the wordline's own drop, code 3 falls short. At the
+code that the func trim fuses (5) the macro writes and no half-selected bit flips, so that cell
+keeps one code of margin at sf instead of two.

@@ -30,8 +30,40 @@ c0 = 2
 
 c0 = 0
 
+## fs, 85 C
+
+| code | VWWL | write | half-select |
+|---|---|---|---|
+| 0 | 0.778 V | pass | pass |
+| 1 | 0.810 V | pass | pass |
+| 2 | 0.842 V | pass | pass |
+| 3 | 0.875 V | pass | pass |
+| 4 | 0.907 V | pass | pass |
+| 5 | 0.940 V | pass | pass |
+| 6 | 0.972 V | pass | pass |
+| 7 | 1.004 V | pass | pass |
+
+c0 = 0
+
+## sf, -40 C
+
+| code | VWWL | write | half-select |
+|---|---|---|---|
+| 0 | 0.778 V | fail | pass |
+| 1 | 0.810 V | fail | pass |
+| 2 | 0.842 V | fail | pass |
+| 3 | 0.875 V | fail | pass |
+| 4 | 0.907 V | pass | pass |
+| 5 | 0.940 V | pass | pass |
+| 6 | 0.972 V | pass | pass |
+| 7 | 1.004 V | pass | pass |
+
+c0 = 4
+
 ## Code to fuse
 
 | corner | c0 cold | c0 hot | fused code | half-select at the fused code |
 |---|---|---|---|---|
+| fs | not run | 0 | 2 (one temperature) | pass |
+| sf | 4 | not run | 6 (one temperature) | pass |
 | tt | 2 | 0 | 4 | pass |
