@@ -256,7 +256,7 @@ as a changed plan against the specification.
      - serious
      - The margins die, the wwl bench and the func tolerances were measured and cut where the
        time went; the table of benches gives each one's processor minutes. The budget of 360
-       minutes is not met (504 in the closing CI run of ec3a85b). Three attempts on the margins
+       minutes is not met (513 in the closing CI run of 67165a7, 504 in the run on ec3a85b). Three attempts on the margins
        search and one on func's integration method are recorded, and the row stays open.
      - Benches document (run times); runs/ci_cost (copies of the die's worst cells, 24 samples
        against the CI run); the CI run of the README.

@@ -63,8 +63,8 @@ and Q[7:0].
 ## Results
 
 Every figure below is from the run of `.ci/run` (`make test`: the Tcl tests, then `signoff run
-signoff/bitcol.toml` and `signoff run signoff/osamar.toml`) on a clean clone of commit ec3a85b with
-an empty HOME, 2026-12-24, ngspice 45 with the kit's models. The column's configuration ended in
+signoff/bitcol.toml` and `signoff run signoff/osamar.toml`) on a clean clone of commit 67165a7 with
+an empty HOME, 2026-12-24 (its table of figures is the same as that of the run on ec3a85b), ngspice 45 with the kit's models. The column's configuration ended in
 SIGNOFF PASS and the macro's in SIGNOFF OPEN (only the rows of the model, the sequencer and the
 flow are open, as listed in `signoff/pending`). In func, func_aged, access, leak, start and ctrl the
 column is the extracted netlist of the drawn column (capacitance only) and the other blocks are
@@ -101,8 +101,9 @@ rejected. The bias current flows in standby unless the bench stops it, so it is 
 schematic column the access bench gives 0.523 and 1.699 ns at ss (`signoff sim` with
 `--schematic`, 2026-12-24). The 0.65 ns given here before came from a 0.5 ns time-step limit that
 read the access short. The whole `make test` took
-65 minutes on 8 cores and `signoff run` cost 504 processor minutes, above the budget of 360: the
-60 margins dies took 253, the ten whole-macro runs 195 and the 40 wwl samples 34. No corner,
+66 minutes on 8 cores and `signoff run` cost 513 processor minutes, above the budget of 360: the
+60 margins dies took 265, the ten whole-macro runs 196 and the 40 wwl samples 32. Three attempts
+to cut the margins bench are recorded (doc/benches.md, runs/ci_cost), and the budget stays open. No corner,
 sample or row is left out to shorten it.
 
 Runs that CI cannot hold are committed under runs/: `make corners` (the whole macro fresh and aged

@@ -75,22 +75,24 @@ added, two other simulations on the machine (2026-12-24).
 
 ## Run times
 
-Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit ec3a85b,
+Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit 67165a7,
 2026-12-24, measured from its run folders (eight runs sharing 8 cores). `make test` took
-65 minutes in all, and `signoff run signoff/bitcol.toml` under half a minute.
+66 minutes in all, and `signoff run signoff/bitcol.toml` under half a minute. The run on ec3a85b
+before it gave the same figures and 504 processor minutes (margins 252.5, func 98.7, func_aged
+96.3, wwl 33.6).
 
 | bench | runs in the whole run | mean minutes a run | processor minutes |
 |---|---|---|---|
-| margins | 60 | 4.2 | 252.5 |
-| func | 5 | 19.7 | 98.7 |
-| func_aged | 5 | 19.3 | 96.3 |
-| wwl | 40 | 0.8 | 33.6 |
-| ctrl | 5 | 2.0 | 10.0 |
-| start | 5 | 1.7 | 8.6 |
-| access | 1 | 2.8 | 2.8 |
-| loop | 5 | 0.2 | 1.2 |
-| leak | 1 | 0.8 | 0.8 |
-| all of `signoff run signoff/osamar.toml` | 127 | | 504 |
+| margins | 60 | 4.4 | 264.6 |
+| func | 5 | 19.6 | 97.8 |
+| func_aged | 5 | 19.6 | 97.9 |
+| wwl | 40 | 0.8 | 32.0 |
+| ctrl | 5 | 1.8 | 9.1 |
+| start | 5 | 1.5 | 7.3 |
+| access | 1 | 2.9 | 2.9 |
+| loop | 5 | 0.2 | 1.0 |
+| leak | 1 | 0.7 | 0.7 |
+| all of `signoff run signoff/osamar.toml` | 127 | | 513 |
 
 The budget is 360 processor minutes and the goal 200. The margins bench came down from 319
 minutes (closing CI run of 0782dc7) to 253 with the search start 40 mV above cell 0's level. The
