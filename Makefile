@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # xschem exits without a netlist when HOME has no .xschem, so it gets a home of its own
 XSCHEM := HOME=$(CURDIR)/build/home PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: netlist typ tmsweep mc corners pex test tcltest signoff clean drawn layout picture
+.PHONY: model netlist typ tmsweep mc corners pex test tcltest signoff clean drawn layout picture
 
 netlist: $(NETLISTS)
 
@@ -63,7 +63,51 @@ build/pex/%.txt: runs/pex/run.tcl tcl/pex.tcl tcl/sequence.tcl tcl/kit.tcl build
 	@mkdir -p build/pex
 	PDK_ROOT=$(PDK_ROOT) tclsh runs/pex/run.tcl corner $* $@
 
-test: tcltest signoff
+# the real-number model and its self-checking bench; vvp exits non-zero on any miss
+model: build/model/osamar_model_tb.vvp
+	vvp -n $< +params=tests/cases/model_die.txt
+
+build/model/osamar_model_tb.vvp: model/osamar_model.sv model/osamar_model_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+# the sequencer's bench around the model with its reset test, and its OpenROAD flow
+.PHONY: seq flow
+
+seq:
+	tclsh benches/seq.tcl
+
+flow:
+	tclsh flow/run.tcl
+
+# the tester's procedure through the sequencer and the model for every die of make mc
+.PHONY: modelsweep
+modelsweep:
+	tclsh runs/modelsweep/run.tcl
+
+# set-up and hold of ctrl's input latches at ss and at ff, one corner a job (make -j2 timing)
+.PHONY: timing curves plots
+timing: timing-ss timing-ff
+
+timing-%: netlist
+	@mkdir -p runs/timing
+	CORNER=$* tclsh benches/timing.tcl runs/timing/$*.txt $*
+
+# the runs behind the datasheet's curves; results in runs/curves, waves in build/curves.
+# Die 34 of make mc at fs is the die with the smallest aged HS-SNM of runs/mc.
+curves: netlist drawn build/lvs/bitcol.spice
+	for corner in tt ss ff sf fs; do tclsh runs/curves/run.tcl sweep $$corner || exit 1; done
+	tclsh runs/curves/run.tcl wwl tt ss ff sf fs
+	tclsh runs/curves/run.tcl access
+	tclsh runs/curves/run.tcl loop tt ss ff sf fs
+	tclsh runs/curves/run.tcl die fs 34
+
+# the datasheet's figures from the runs of make curves and make mc; gnuplot from Debian
+plots:
+	command -v gnuplot >/dev/null || apt-get install -y -qq --no-install-recommends gnuplot-nox
+	tclsh runs/curves/plot.tcl
+
+test: tcltest model signoff
 
 tcltest:
 	tclsh tests/all.tcl

@@ -385,3 +385,94 @@ reviewed against the specification alone, by reading and arithmetic without simu
        die run to a sample.
      - runs/skip_check: sf and ss, seeds 1 and 2, code 1 skipped cold, and the die and cell 0
        failed there in every case.
+
+Review of the test mode, the model and the flow
+-----------------------------------------------
+
+The sequencer as built, the tester's procedure of its bench, the equations of the real-number
+model and the settings of the flow were written up as a changed plan and given with the
+specification to one reviewer that had no part in them. The reviewer read the plan, the
+specification and the flow's platform files, and ran two scratch decks of a read stack at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - The hot sweep starts at code 0 right after code 7 of the cold sweep. A level generator
+       that cannot sink current would leave VWWL near code 7 for the first writes, so a die
+       with a hot c0 of 5 would pass at code 0 and fuse too low.
+     - serious, if the generator cannot sink
+     - None in the circuit: the feedback divider is also a 20 uA bleeder, and VWWL settles
+       after a 7 to 0 step inside t_code, which the sequencer waits after every code change.
+       The model writes nothing until t_code has passed.
+     - ``wwl`` bench (``settle_ns`` of the 7 to 0 step at every corner, longest about 104 ns
+       at ss against 200 ns).
+   * - H2
+     - "Inverts once" read as inverting on every half-selected write lets an even hammer count
+       hide a flip; read as once a simulation, a cell that flipped at a lower code cannot
+       flip again at the fused code.
+     - moderate
+     - None needed: in the model a half-selected cell whose flip level is at or below VWWL
+       takes the inverse once and stays so until it is written again, and every run writes
+       every cell before its hammer. A die that flips from two codes below its fused code is
+       added.
+     - ``seq`` bench (``tests/cases/seq_die_hs_from_c0.txt``, rejected).
+   * - H3
+     - The bench rejects dies on aged flip levels, while a tester sees fresh silicon, so a die
+       that flips only after aging passes the tester.
+     - moderate
+     - The flip level of a die case is that of the die as tested. Aging is held by design
+       margin, the aged half-select SNM rows at the fused code.
+     - ``margins`` bench (``hs_snm_aged_mv`` at every corner); the die cases of the ``seq``
+       bench.
+   * - H4
+     - Every half-selected cell held the checkerboard value only, so a cell whose aged margin
+       is smaller while it holds the other value was never disturbed.
+     - moderate
+     - The hammer step is repeated with the inverse checkerboard, so every cell is
+       half-selected in both states, and the bench's monitor counts a run that leaves a cell
+       half-selected in one state only.
+     - ``seq`` bench (the monitor counts a coverage miss on every die when run on the
+       sequence without the inverse hammer); planted fault ``hammer_both_bytes.patch``.
+   * - H5
+     - The specification bounds the read access from RWL, while Q's input delay in the flow
+       is taken as 5 ns after CLK falling.
+     - minor
+     - None: 5 ns after CLK falling is the port timing of the macro, and the access bench
+       measures 2.181 ns of clock to Q at ss on the extracted column.
+     - ``access`` bench (``t_clk_q_ns``); ``flow`` bench.
+   * - H6
+     - A read current and keeper current taken at one bitline voltage, and a model delay that
+       starts at CLK falling, would not compare with the specification's RWL to Q figure.
+     - minor
+     - The model's read and keeper currents are averages over the swing from VDD to the trip,
+       the delay of the read current behind RWL is a parameter of its own, and the comparison
+       runs from RWL 50 % to Q 50 %.
+     - ``model`` bench (``err_pct`` at every corner).
+   * - H7
+     - A die whose write fails at its fused code (a tap multiplexer that gives code 6 a lower
+       level than code 4) is accepted, because only the half-select check rejects at the
+       fused code.
+     - moderate
+     - The tester also rejects a die whose write fails at its fused code at either
+       temperature, and a die with a non-monotonic level table is added.
+     - ``seq`` bench (``tests/cases/seq_die_tap_out_of_order.txt``, rejected);
+       ``tests/seq.test``.
+   * - H8
+     - The larger of the two c0 is picked, and only a hot-binding die was named.
+     - minor
+     - None needed: cold-binding dies are among the cases (c0 2 and 1, 5 and 4, 4 and 2).
+     - ``seq`` bench; ``tests/seq.test``.
+   * - H9
+     - A monitor of unwritten cells defined on the cell state would fail every run below c0,
+       and unknown inputs before the first reset would count as breaches.
+     - minor
+     - None needed: the monitor counts commanded writes and half-selects, and the capture
+       checks run only while EN is high, which the sequencer raises after its reset.
+     - ``seq`` bench (``failures`` = 0 on dies with c0 above 0).

@@ -18,6 +18,9 @@ because their trim searches decide each next simulation from the last one.
 | leak | deck and post | one column with its own write driver and sense stage in the standby state, every current into the column counted (VDD pin, WBL, WBLB, RBL), both uniform data states at both D values; beside it the slice on one VDD source and the whole macro in standby | i_per_bit_na (the worse state), i_slice_per_bit_na, i_macro_per_bit_na |
 | start | deck | ctrl, wwlgen with its rail, rowdec and one column with its write driver and sense stage; CLK parked low, TCODE = 5, EN rises, VWWL read 1 us later, then the first write and read, a read, standby with CLK parked low and with CLK high, wake and reads | start_err_mv, start_bits_ok |
 | ctrl | deck and post | the macro from CLK and EN: a write, a read, then EN falling with CLK parked low after the read | every gap at the array's nodes and gap_min_ps |
+| seq | command, no corners | the sequencer around the real-number model in Icarus, the tester's procedure on each die of tests/cases/seq_die_*.txt, then the reset test | failures, unknowns |
+| flow | command, no corners | the sequencer through the OpenROAD flow, timed alone at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
+| model | command | block simulations that give the model its parameters, the transistor read of the extracted column, and the model's read of the same row (section The model) | t_access_transistor_ns, t_access_model_ns, err_pct, the parameters |
 | leak (bitcol) | deck | the drawn column alone, extracted, in its standby state, every current into it counted | i_per_bit_na |
 
 The write margin and the trims use a 9.5 ns WWL pulse, the access phase at 50 MHz. The aging is
@@ -49,6 +52,203 @@ The func benches run at a corner, where no device has a mismatch draw, so a nomi
 fuse too low a code. The cell at row 15, column 15 and the trim's cell are shifted 3 sigma of the
 write trip along the most probable direction, from the sensitivities of runs/weak_cell. The fused
 code is then 4 at tt and 5 or 6 at the slow corners, where dies of the margins bench fuse 4 to 6.
+
+## The test-mode sequencer
+
+The sequencer (`rtl/osamar_tm.sv`) runs the macro's test mode for the tester at one code a run.
+It is clocked by the macro's own CLK, launches every macro input at CLK rising, half a period
+ahead of the capture at CLK falling, and compares Q at the next CLK rising. Its reset is
+synchronous and active low, so that EN falls on a reset only while CLK is high, as the ports
+table requires. EN stays high from the first run to the next reset.
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | the macro's clock |
+| reset_n | in | synchronous reset, active low |
+| start | in | starts a run at `code` when sampled high in idle |
+| code[2:0] | in | trim code of the run, driven on TCODE |
+| busy | out | high during a run |
+| done | out | high from the end of a run to the next start |
+| write_fail | out | a read of the write test was wrong |
+| hs_fail | out | a read after the half-select hammer was wrong |
+| EN, TCODE, A, WE, RE, BWE, D | out | to the macro |
+| Q | in | from the macro |
+
+A run is counted in cycles of 20 ns.
+
+| step | cycles |
+|---|---|
+| EN high and TCODE set, wait before the first write | 50 after a reset (t_en), else 11 (t_code and one cycle) |
+| checkerboard, inverse and checkerboard, each written to the 16 rows and read back | 96 |
+| each row: byte 0 written 16 times with the checkerboard and byte 1 half-selected, byte 1 read, then byte 1 written 16 times and byte 0 read | 544 |
+| inverse written to the 16 rows | 16 |
+| each row: the same hammer with the inverse | 544 |
+| every row read back | 16 |
+| done | 1 |
+
+A run therefore takes 1267 cycles after a reset and 1228 at each later code. The wait for t_code
+is one cycle longer than 200 ns, because the macro takes the code at CLK falling and a write
+exactly t_code later would sit on the edge of the rule. The second hammer repeats the first on
+the inverse, so that every cell is half-selected 16 times holding each value, because an aged
+cell can have the smaller margin in either state. A half-selected byte is read before the other
+byte of its row is hammered, since that hammer rewrites it. A Q that is unknown in simulation
+(cells never written) counts as a wrong read.
+
+### Its testbench
+
+The seq bench (`benches/seq.tcl`) builds `tb/osamar_tm_tb.sv` with the sequencer and the model
+in Icarus and runs the tester's procedure on each die of `tests/cases/seq_die_*.txt`: at 1.08 V,
+at -40 C and then at 85 C, the sequencer runs at every code from 0 to 7; c0 at each temperature
+is the lowest code at which write_fail stays low; the fused code is max(c0 cold, c0 hot) + 2; a
+die is rejected when no code passes at either temperature, when the fused code is above 7, or
+when write_fail or hs_fail is set at the fused code at either temperature. The write test is
+checked again at the fused code because a tap multiplexer that selects out of order can give a
+lower level there than at c0. `tcl/seq.tcl` computes what the tester must find from the die's
+parameters alone (the highest write level and lowest flip level of its cells at each temperature
+against its level generator's taps). The bench counts as one failure each disagreement in
+write_fail at any code, in hs_fail at the codes where every write passes (elsewhere the cells
+hold what the failed writes left), in c0, the fused code or the verdict, and each run whose pins
+broke the protocol (WE and RE both high, an unknown input at a capture, EN changing while CLK is
+low, a write before t_en or t_code), or did not end. A run also fails when it left a cell
+unwritten in either direction, or never half-selected while the value last written to it was 1
+and while it was 0. That coverage is judged on the data that the sequencer commanded, not on the
+model's cells, so a cell that flipped does not count as covered.
+
+| die | expected (c0 cold/hot, fused code) | found |
+|---|---|---|
+| seq_die_c0_fuse2 | 0/0, 2, accepted | the same |
+| seq_die_c2_fuse4 | 2/1, 4, accepted | the same |
+| seq_die_c3_hot_fuse5 | 1/3, 5, accepted | the same |
+| seq_die_c5_fuse7 | 5/4, 7, accepted | the same |
+| seq_die_low_generator (taps 0.01 VDD low) | 4/2, 6, accepted | the same |
+| seq_die_hs_above_fused (flips from code 5) | 2/2, 4, accepted | the same |
+| seq_die_cold_fail | none/3, rejected | the same |
+| seq_die_hot_fail | 2/none, rejected | the same |
+| seq_die_above7 | 6/4, 8, rejected | the same |
+| seq_die_hs_hot (flips hot at code 4) | 2/2, 4, rejected | the same |
+| seq_die_hs_cold (flips cold at code 3) | 1/0, 3, rejected | the same |
+| seq_die_hs_from_c0 (flips cold from code 3, two codes below the fused code) | 3/0, 5, rejected | the same |
+| seq_die_tap_out_of_order (code 6 at 0.81 VDD, below code 4, so the fused code fails the write test cold) | 4/2, 6, rejected | the same |
+
+The reset test (`tb/osamar_tm_reset_tb.sv`) holds Q unknown throughout, resets the sequencer,
+starts a run, resets it again in the middle of the first hammer and runs it to the end (1300
+cycles). It counts the output bits (32) that are unknown at any CLK falling after the first
+reset edge, and the bench stops when its last run did not raise done. The planted fault
+`tests/faults/hammer_both_bytes.patch` writes the whole row during both hammers, so no byte is
+half-selected, and the bench then reports 36 failures: a coverage miss on each of the 13 dies,
+20 runs whose hs_fail stays low where a cell flips, and the verdicts of the three dies that must
+be rejected for a flip at the fused code and are accepted.
+
+### Its flow
+
+`flow/run.tcl` runs the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) on
+`flow/config.mk` with its work folder under the run's own folder, to the final layout and the
+flow's KLayout DRC deck, with NUM_CORES=2. Synthesis reads the RTL through read_slang. The flow
+repairs at the slow and fast corners (CORNERS), with a hold margin of 0.2 ns, leaf clusters of 8
+on the clock tree, tracks at 0.48 um by 0.42 um on Metal1 to Metal5 and filler cells without
+decaps. `flow/time.tcl` then times the routed netlist with its extracted parasitics at each
+Liberty corner alone (slow 1.08 V 125 C, fast 1.32 V -40 C) with a 5 % derate
+(`set_timing_derate -early 0.95`, `-late 1.05`) against `flow/constraint.sdc`: a 20 ns clock on
+CLK and 0.2 ns of uncertainty; the macro's inputs are due 1 ns before CLK falling and held
+0.5 ns after it, and Q arrives 5 ns after CLK falling; the tester's ports have 4 ns. `tcl/flow.tcl`
+reads the reports, and any that is missing or garbled stops the bench.
+
+violations is the sum of the router's last count (in its log, equal to the entries of its
+report), the nets of the antenna check after routing and the items of the KLayout deck. The
+deck's density and coverage rules (AFil, GFil, Mn.j/k, MnFil.h/k, TMn.c/d) are judged over the
+whole chip, which places the fill, and the bench prints their items apart without counting
+them. On the block alone each flags its one die-sized item.
+
+| figure | result |
+|---|---|
+| violations (routing, antenna, DRC deck) | 0 (density rules: 15 items, left to the chip) |
+| worst setup slack, slow / fast | 3.290 / 4.184 ns |
+| worst hold slack, slow / fast | 0.696 / 0.173 ns |
+| cells, flip-flops | 312 cells and 49 flip-flops after synthesis |
+| run time | 127 s (flow and both timing runs) |
+
+## The model
+
+`model/osamar_model.sv` is the real-number model of the macro, with the macro's ports and the
+timing of the ports table. A write of a selected cell succeeds when VWWL = vwwl_ratio(code) x VDD
+is at or above the cell's write level, write_ratio x VDD, with the ratio interpolated linearly
+in temperature between its -40 C and 85 C values. A half-selected cell flips when VWWL is at or
+above its flip level, found the same way. It flips once, away from the value that it held, and
+stays flipped until it is written again, because the aged devices that let it flip then hold the
+new value. A write within 1 us of EN rising or within 200 ns of a change of the latched code
+leaves the row as it was. Q goes unknown at CLK falling of a read and takes the row's value at
+
+    t_access = t_rwl + t_turn_on + c_rbl (VDD - v_trip) / (i_read - i_keeper) + t_sense
+
+after CLK falling. Q stays unknown when i_read is at or below i_keeper, since RBL then never
+reaches the trip. The parameters are loaded from a file of `name value` and `name index value`
+lines by the task `load`. The defaults are nominal values that only let the model run.
+
+| parameter | meaning | model bench's source |
+|---|---|---|
+| vwwl_ratio CODE | VWWL / VDD at a code | wwlgen with its rail and rowdec as load, operating point at each code |
+| write_ratio_cold, write_ratio_hot | lowest WWL / VDD that writes, -40 C and 85 C | row 15 of the extracted column, written by one 9.5 ns pulse from a WWL driver stage through its write driver, both directions in one transient (two columns), bisected in 8 steps from 0.5 VDD to VDD; the worse direction |
+| flip_ratio_cold, flip_ratio_hot | lowest WWL / VDD that flips a half-selected aged cell | not taken by the model bench (its read has no half-select); the sequencer's dies set them |
+| c_rbl | RBL capacitance | AC current at 10 MHz into the extracted column and into the sense stage, averaged over the swing from VDD to the trip |
+| i_read | read current | DC sweep of the forced RBL with RWL15 at VDD, row 15 at 0 and the other rows at 1, averaged over the same swing |
+| i_keeper | current that the sense stage feeds into RBL | the same sweep, current out of the sense stage (keeper, less the leakage of its precharge and pull-down devices) |
+| v_trip_ratio | sense trip / VDD | RBL at which the sense inverter's output crosses VDD / 2 in the same sweep |
+| t_sense | trip to Q 50 % | the sense stage with the next stage on Q, RBL driven down at the model's slope (i_read - i_keeper) / c_rbl |
+| t_rwl | CLK 50 % falling to RWL 50 % | the transistor read below |
+| t_turn_on | delay of the cell's current behind RWL 50 % | the RWL edge of the transistor read and a DC sweep of RWL15 with RBL at VDD |
+
+The averages over the swing are means over the RBL voltage from the trip up to VDD. Near the
+trip the keeper's current lags the sense inverter's output, which AC reads as a capacitance of
+tens to hundreds of fF on RBL over the 40 mV in which the output moves (ss), at 1 kHz as at
+10 MHz, far more than the charge that the inverter's input can hold. c_rbl therefore averages
+only the AC points at which the sense output rests within 2 % of VDD of a rail, and the trip
+region is left to t_sense. t_turn_on is the charge that the rising RWL withholds from the read
+stack against a step at its 50 % time, in time at the full current: (t98 - t50) less the integral
+of I(RWL) / I(VDD) from the edge's 2 % point to its 98 % point. It is 0.08 ns at ss, where RWL
+at 50 % barely turns the read stack on, and 0.02 ns at ff. `t_turn_on` is a parameter that the
+model adds to the shared interface; a file without it reads as 0.
+
+The transistor read holds ctrl, the level generator with its rail, rowdec, one extracted column
+with its write driver and sense stage, and the next stage on Q, with the other 15 columns as the
+loads of the start bench on the wordlines, PCHB, QLE, RBLDN, WEN and DL0. It starts from an
+operating point with EN high at code 7, every cell at 1 and the sense latch at 1, writes 0 into
+row 15 and reads it, so the read path from RWL to Q is the macro's. The other rows hold 1, which
+turns off their read stacks, so no leakage helps the discharge. The step is held to 20 ps as in
+the access bench. The model is then run in Icarus (`model/osamar_model_read.sv`) with the
+parameter file on the same write and read, and its RWL to Q time is its CLK to Q time less
+t_rwl. err_pct is |model - transistors| / transistors. A read that does not bring Q below VDD / 2
+within its access phase has an infinite access, printed as inf: against a finite model that is an
+error of 100 %, and when the model does not read either, err_pct is nan. Both fail the row.
+
+| corner | transistors (ns) | model (ns) | err_pct | c_rbl (fF) | i_read (uA) | i_keeper (uA) | v_trip / VDD | t_sense (ns) | t_turn_on (ns) | t_rwl (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.502 | 0.476 | 5.0 | 16.39 | 44.85 | 2.88 | 0.522 | 0.213 | 0.040 | 0.836 |
+| ss | 0.933 | 0.888 | 4.8 | 16.45 | 24.03 | 2.68 | 0.490 | 0.388 | 0.076 | 1.218 |
+| ff | 0.343 | 0.323 | 5.8 | 16.41 | 65.00 | 2.92 | 0.563 | 0.148 | 0.022 | 0.649 |
+| sf | 0.725 | 0.686 | 5.4 | 16.46 | 27.88 | 3.06 | 0.533 | 0.301 | 0.050 | 0.986 |
+| fs | 0.620 | 0.589 | 4.9 | 16.40 | 34.27 | 1.80 | 0.487 | 0.259 | 0.051 | 1.099 |
+
+These are from `signoff sim signoff/osamar.toml model` at each corner (2026-12-25), with the
+extracted column. The model is fast by about 5 % at every corner. At ss the transistor read takes
+0.516 ns from RWL 50 % to the trip, against 0.501 ns in the model, and 0.417 ns from the trip to
+Q, against a t_sense of 0.388 ns. Most of the difference is in the sense stage, where the
+inverter's Miller coupling and the keeper's late turn-off act on a free RBL in the read but not
+on the driven RBL of the t_sense deck. A run costs 65 to 85 s on one thread: 36 to 44 s for the
+transistor read, 17 s for the write bisection and about 15 s for the other block simulations.
+
+`make model` runs the self-checking testbench `model/osamar_model_tb.sv` on the die of
+`tests/cases/model_die.txt`. It writes the checkerboard and its inverse and reads both back, writes
+byte 0 of a row with byte 1 half-selected, and checks that a cell whose write level is above VWWL
+at the code keeps its value, that a half-selected cell whose flip level is below VWWL flips once,
+that writes within t_code or t_en are not taken, and that Q holds through standby. Every read is
+checked to be unknown just after CLK falling and right at its access time. The testbench exits
+non-zero on any miss.
+
+The planted fault `tests/faults/keeper_w_l_swapped.patch` draws the keeper with W and L swapped.
+At ss it moves i_keeper from 2.68 uA to 59.2 uA, above the read current of 24.0 uA. RBL then
+stays above the trip in the transistor read, the model gives no access either, and the bench
+prints both accesses as inf and err_pct as nan, so model_read_access fails (run on a copy of the
+tree with the patch applied and `make netlist`, 2026-12-25).
 
 ## Time steps and tolerances
 
@@ -125,6 +325,7 @@ Runs that CI cannot hold are make targets, and their results are committed under
 | `make tmsweep` | the transistor macro at 1.08 V, -40 and 85 C, every code, pattern and half-select hammer | runs/tmsweep |
 | `make pex` | the extracted column with its write driver and sense stage, every row written and read at each corner | runs/pex |
 | `make layout` | the drawn column's DRC, LVS, extraction and leakage row (signoff/bitcol.toml) | doc/bitcol.png |
+| `make modelsweep` | every die of runs/mc as model parameters, the tester's procedure through the sequencer and the model | runs/modelsweep |
 
 The codes that the cell 0 rule of the margins search skips are checked from the other side by a
 run of the margins bench with `MARGINS_SKIP_CHECK=1` (runs/skip_check).

@@ -163,3 +163,29 @@ is 2.62 um high and the pad is larger.
 The access bench limited the time step to 0.5 ns while it measured a delay under 1 ns, so the
 interpolated crossing read the access at ss 0.28 ns short (0.665 against 0.948 ns on the extracted
 column). The step limit is 20 ps, which agrees with a 10 ps run within 2 ps.
+
+## Unknown pins reported by the sequencer's testbench
+The sequencer's testbench reported unknown inputs at every capture although WE, RE and TCODE
+were known, because Icarus 13 returns 1 for $isunknown of a concatenation that holds one-bit
+signals. The testbench tests a reduction XOR against x instead.
+
+## Sequencer rejected by the flow's Verilog reader
+Yosys's own Verilog reader stopped at the return statement of the sequencer's pattern function.
+The flow reads the RTL through read_slang (SYNTH_HDL_FRONTEND = slang).
+
+## Thin hold slack at the fast corner
+With the flow's hold margin at 0.1 ns, the sequencer's derated hold slack at the fast corner was
+0.069 ns. The hold margin is 0.2 ns, which gives 0.173 ns.
+
+## Read bitline capacitance read through the keeper
+The model bench first averaged the RBL capacitance over AC points 27 mV apart, and at ss one point
+fell in the 40 mV where the sense output moves, where the lag of the keeper's current reads as
+300 fF.
+The model's read came out 30.6 % slow. The capacitance is taken only where the sense output rests
+at a rail, and the trip region is left to the sense delay.
+
+## Read current counted from RWL 50 %
+With the capacitance mended, the model read 12.9 % fast at ss, because at -40 C the read stack
+barely conducts at RWL 50 % and the wordline is still rising. The model adds t_turn_on, the charge
+that the RWL edge withholds from the read stack, and reads 4.8 % fast.
+
