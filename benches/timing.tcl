@@ -35,7 +35,8 @@ set check_limit 0.02n
 
 # The latch races are resolved from 0.3 ns before to 0.8 ns after each clock fall. A 0.5 ns
 # step limit there read a set-up 75 ps off at ss, so the search deck holds its steps to 10 ps
-# in those windows by the corners of a dummy source.
+# in those windows by the corners of a dummy source. A search at a 20 ps limit found the same
+# brackets at ss and ff.
 set race_window {-0.3e-9 0.8e-9}
 set race_step 10e-12
 
@@ -180,29 +181,84 @@ proc deck {run offsets vdd temp step_limit} {
     return $text
 }
 
-# the two runs of one search step
-proc run_step {dir vdd temp step_limit trials} {
-    global groups outputs step
-    incr step
-    set results [dict create]
-    foreach run {rise fall} {
-        set path [file join $dir ${run}_$step.sp]
-        set file [open $path w]
-        puts -nonewline $file [deck $run $trials $vdd $temp $step_limit]
-        close $file
-        set values [osamar::values [osamar::ngspice $path]]
-        foreach name [edge_names] {
-            if {[run_of $name] ne $run} {
-                continue
-            }
-            lassign $name kind group edge
-            set captured [expr {[setup_edge $group $run] eq "rise"}]
-            set expected [dict create]
-            foreach pin [dict get $groups $group] {
-                dict set expected ${kind}_$pin $captured
-            }
-            dict set results $name [osamar::capture_passed $values $expected $vdd]
+# Each group is searched in decks of its own, with every other group's edges 2 ns from the
+# clock, because one input's capture moves another's: with all groups near their edges in one
+# deck, the set-up of WE at ff and of RE at ss failed a check of their brackets.
+set quiet 2e-9
+
+# every deck of a step at once, at most jobs ngspice runs at a time (one thread each)
+proc run_decks {decks jobs} {
+    global deck_texts deck_status running
+    osamar::spiceinit
+    set queue $decks
+    set running 0
+    while {[llength $queue] || $running} {
+        while {$running < $jobs && [llength $queue]} {
+            set queue [lassign $queue deck]
+            set chan [open "|ngspice -b [list $deck] 2>@1" r]
+            fconfigure $chan -blocking 0
+            set deck_texts($deck) ""
+            fileevent $chan readable [list deck_output $chan $deck]
+            incr running
         }
+        vwait running
+    }
+    set texts [dict create]
+    foreach deck $decks {
+        set text $deck_texts($deck)
+        set file [open [file rootname $deck].log w]
+        puts -nonewline $file $text
+        close $file
+        set bad [regexp -all -inline -line -nocase {^.*(error|timestep too small|aborted|no such vector|failed!).*$} $text]
+        if {$deck_status($deck) ne "" || [llength $bad]} {
+            error "ngspice failed on $deck: [lindex [concat $bad [list $deck_status($deck)]] 0]"
+        }
+        dict set texts $deck $text
+    }
+    return $texts
+}
+
+proc deck_output {chan deck} {
+    global deck_texts deck_status running
+    append deck_texts($deck) [read $chan]
+    if {[eof $chan]} {
+        fconfigure $chan -blocking 1
+        set deck_status($deck) [expr {[catch {close $chan} message] ? $message : ""}]
+        incr running -1
+    }
+}
+
+# the two runs of each group in one search step
+proc run_step {dir vdd temp step_limit trials} {
+    global groups step quiet
+    incr step
+    set decks {}
+    foreach group [dict keys $groups] {
+        set offsets [dict create]
+        foreach name [edge_names] {
+            dict set offsets $name [expr {[lindex $name 1] eq $group ? [dict get $trials $name] : $quiet}]
+        }
+        foreach run {rise fall} {
+            set path [file join $dir ${run}_${step}_$group.sp]
+            set file [open $path w]
+            puts -nonewline $file [deck $run $offsets $vdd $temp $step_limit]
+            close $file
+            lappend decks $path
+        }
+    }
+    set jobs [expr {[info exists ::env(TIMING_JOBS)] ? $::env(TIMING_JOBS) : 6}]
+    set texts [run_decks $decks $jobs]
+    set results [dict create]
+    foreach name [edge_names] {
+        lassign $name kind group edge
+        set run [run_of $name]
+        set values [osamar::values [dict get $texts [file join $dir ${run}_${step}_$group.sp]]]
+        set captured [expr {[setup_edge $group $run] eq "rise"}]
+        set expected [dict create]
+        foreach pin [dict get $groups $group] {
+            dict set expected ${kind}_$pin $captured
+        }
+        dict set results $name [osamar::capture_passed $values $expected $vdd]
     }
     return $results
 }
@@ -216,7 +272,7 @@ proc child_seconds {} {
 }
 
 proc main {result corners} {
-    global groups search_low search_high resolution step step_limit check_limit
+    global groups search_low search_high resolution step step_limit check_limit quiet
     if {$corners eq {}} {
         error "usage: timing.tcl RESULT CORNER..."
     }
@@ -250,8 +306,9 @@ proc main {result corners} {
         }
         set seconds [expr {[clock seconds] - $start}]
         set used [expr {[child_seconds] - $processor}]
-        puts "$corner: $step runs of two decks, $seconds s, [format %.0f $used] processor s"
-        lappend lines [list corner $corner vdd $vdd temp $temp runs [expr {2 * $step}] seconds $seconds processor $used]
+        set runs [expr {2 * [dict size $groups] * $step}]
+        puts "$corner: $runs ngspice runs, $seconds s, [format %.0f $used] processor s"
+        lappend lines [list corner $corner vdd $vdd temp $temp runs $runs seconds $seconds processor $used]
 
         foreach group [dict keys $groups] {
             set row [list $group]
@@ -273,7 +330,10 @@ proc main {result corners} {
     append text "# offsets from the data edge's midpoint to CLK falling's midpoint at the sources, each\n"
     append text "# through 500 ohm with 100 ps ramps; the first passing offset of a bisection to\n"
     append text "# [format %.1f [expr {($search_high - $search_low) / 2.0 ** ceil(log(($search_high - $search_low) / $resolution) / log(2)) * 1e12}]] ps;\
-        a positive hold is needed after CLK falls, a negative set-up is allowed after it\n"
+        a positive hold is needed after CLK falls, a negative set-up is allowed after it;\n"
+    append text "# the search at a $step_limit time-step limit, each final bracket widened by\n"
+    append text "# [format %.0f [expr {$resolution * 1e12}]] ps on each side and checked again at $check_limit;\n"
+    append text "# each group in decks of its own, the other groups' edges [format %.0f [expr {$quiet * 1e9}]] ns from CLK falling\n"
     foreach line $lines {
         if {[lindex $line 0] eq "corner"} {
             dict with line {

@@ -91,12 +91,15 @@ proc osamar::spiceinit {} {
     set dir [file join $root build spiceinit]
     file mkdir $dir
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set file [open [file join $dir .spiceinit] w]
+    # written aside and renamed, so that a run of another process never reads it half written
+    set path [file join $dir .spiceinit]
+    set file [open $path.[pid] w]
     puts $file "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
     foreach model [lsort [glob -directory $osdi *.osdi]] {
         puts $file "osdi $model"
     }
     close $file
+    file rename -force $path.[pid] $path
     set ::env(SPICE_USERINIT_DIR) $dir
     set ::env(PDK) ihp-sg13g2
 }

@@ -76,6 +76,7 @@ proc gnuplot {name script} {
 # HS-SNM and write margin against the WWL level
 proc snm_wwl {} {
     global results plots
+    # the func bench's fused codes at these corners in the closing CI run of 7fc9eae
     set fused {fs 3 sf 5}
     set script ""
     set plot {}
@@ -230,7 +231,7 @@ proc read_wave {} {
     set rwl [osamar::need $figures t_rwl]
     set q [osamar::need $figures t_q]
     set script "set title 'Read of row 15 at ss, 1.08 V, -40 C, column $column (extracted column, access bench)'\n"
-    append script "set xlabel 'time (ns)'\nset ylabel 'voltage (V)'\nset xrange \[19.5:25\]\nset yrange \[-0.1:1.25\]\n"
+    append script "set xlabel 'time (ns)'\nset ylabel 'voltage (V)'\nset xrange \[[expr {[osamar::need $figures t_clk] * 1e9 - 0.5}]:[expr {$q * 1e9 + 2.5}]\]\nset yrange \[-0.1:1.25\]\n"
     append script "set grid\nset key outside right font ',10'\n"
     append script "set arrow from [expr {$rwl * 1e9}],0.54 to [expr {$q * 1e9}],0.54 heads lw 1.5\n"
     append script "set label sprintf('read access %.3f ns', [osamar::need $figures t_access_ns]) at\

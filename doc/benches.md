@@ -150,7 +150,7 @@ decaps. `flow/time.tcl` then times the routed netlist with its extracted parasit
 Liberty corner alone (slow 1.08 V 125 C, fast 1.32 V -40 C) with a 5 % derate
 (`set_timing_derate -early 0.95`, `-late 1.05`) against `flow/constraint.sdc`: a 20 ns clock on
 CLK and 0.2 ns of uncertainty; the macro's inputs are due 1 ns before CLK falling and held
-0.5 ns after it, and Q arrives 5 ns after CLK falling; the tester's ports have 4 ns. `tcl/flow.tcl`
+0.6 ns after it, and Q arrives 5 ns after CLK falling; the tester's ports have 4 ns. `tcl/flow.tcl`
 reads the reports, and any that is missing or garbled stops the bench.
 
 violations is the sum of the router's last count (in its log, equal to the entries of its
@@ -166,6 +166,10 @@ them. On the block alone each flags its one die-sized item.
 | worst hold slack, slow / fast | 0.696 / 0.173 ns |
 | cells, flip-flops | 312 cells and 49 flip-flops after synthesis |
 | run time | 127 s (flow and both timing runs) |
+
+The closing CI run of 7fc9eae constrained a hold of 0.5 ns. With the 0.6 ns that the timing bench
+then called for, `signoff sim signoff/osamar.toml flow` (2026-12-25) gave the same violations and
+slacks.
 
 ## The model
 
@@ -228,8 +232,9 @@ error of 100 %, and when the model does not read either, err_pct is nan. Both fa
 | sf | 0.725 | 0.686 | 5.4 | 16.46 | 27.88 | 3.06 | 0.533 | 0.301 | 0.050 | 0.986 |
 | fs | 0.620 | 0.589 | 4.9 | 16.40 | 34.27 | 1.80 | 0.487 | 0.259 | 0.051 | 1.099 |
 
-These are from `signoff sim signoff/osamar.toml model` at each corner (2026-12-25), with the
-extracted column. The model is fast by about 5 % at every corner. At ss the transistor read takes
+These are from the model bench in the closing CI run of 7fc9eae (2026-12-25), with the extracted
+column, and repeat the figures of its first runs with `signoff sim`. The model is fast by about
+5 % at every corner. At ss the transistor read takes
 0.516 ns from RWL 50 % to the trip, against 0.501 ns in the model, and 0.417 ns from the trip to
 Q, against a t_sense of 0.388 ns. Most of the difference is in the sense stage, where the
 inverter's Miller coupling and the keeper's late turn-off act on a free RBL in the read but not
@@ -249,6 +254,32 @@ At ss it moves i_keeper from 2.68 uA to 59.2 uA, above the read current of 24.0 
 stays above the trip in the transistor read, the model gives no access either, and the bench
 prints both accesses as inf and err_pct as nan, so model_read_access fails (run on a copy of the
 tree with the patch applied and `make netlist`, 2026-12-25).
+
+## Set-up and hold
+
+The timing bench (`benches/timing.tcl`, `make -j2 timing`, not in CI) holds ctrl with its input
+latches, the level generator on its rail, rowdec with the extracted gate and wire loads of a row
+on each wordline, and the write drivers with their bitlines, all schematic. CLK and every input
+come from sources through 500 ohm with 100 ps ramps. Each deck has a set-up cycle, whose edge
+comes an offset before CLK falling at 2.5 ns, and a hold cycle, whose edge comes an offset after
+CLK falling at 22.5 ns. Every latch output is read at the end of each access phase and passes
+above 0.8 VDD or below 0.2 VDD. A group moves all its bits at once (A, WE, RE, BWE, D, TCODE),
+rising in one deck and falling in the other, with RE moving against WE so that the two are never
+taken high together. Each group runs in decks of its own with the other groups' edges 2 ns from
+CLK falling, since one input's capture moves another's. A bisection over -1 to 1 ns finds each
+edge to 7.8 ps, with steps held to 10 ps from 0.3 ns before to 0.8 ns after each fall, and every
+bracket is then checked 10 ps outside on each side with a 20 ps limit throughout.
+
+| corner | set-up, worst edge | hold, worst edge |
+|---|---|---|
+| ss, 1.08 V, -40 C | -234.4 ps (D falling) | 539.1 ps (A, WE, BWE and TCODE rising) |
+| ff, 1.32 V, 85 C | -132.8 ps (D falling) | 257.8 ps (D rising) |
+
+The full tables are in runs/timing. Set-up and hold of one edge add up to between -16 and 31 ps,
+so each edge is taken within a few tens of picoseconds of one instant after CLK falling, a rising
+input about 0.2 ns later than a falling one at ss (0.08 ns at ff). The ports table's 1 ns of
+set-up and 0.6 ns of hold cover both corners. A corner costs about an hour of processor time in
+144 ngspice runs.
 
 ## Time steps and tolerances
 
@@ -275,29 +306,37 @@ added, two other simulations on the machine (2026-12-24).
 
 ## Run times
 
-Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit 67165a7,
-2026-12-24, measured from its run folders (eight runs sharing 8 cores). `make test` took
-66 minutes in all, and `signoff run signoff/bitcol.toml` under half a minute. The run on ec3a85b
-before it gave the same figures and 504 processor minutes (margins 252.5, func 98.7, func_aged
-96.3, wwl 33.6).
+Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit 7fc9eae,
+2026-12-25, measured from its run folders by run-cost (eight runs sharing 8 cores, with two to ten
+ngspice runs of the timing bench on the same machine for most of it). `make test` took 78 minutes
+in all (4,652 s), and `signoff run signoff/bitcol.toml` under half a minute. The closing run of
+67165a7, on a machine with nothing else on it, gave 513 processor minutes (margins 264.6, func
+97.8, func_aged 97.9, wwl 32.0) and 66 minutes.
 
 | bench | runs in the whole run | mean minutes a run | processor minutes |
 |---|---|---|---|
-| margins | 60 | 4.4 | 264.6 |
-| func | 5 | 19.6 | 97.8 |
-| func_aged | 5 | 19.6 | 97.9 |
-| wwl | 40 | 0.8 | 32.0 |
-| ctrl | 5 | 1.8 | 9.1 |
-| start | 5 | 1.5 | 7.3 |
-| access | 1 | 2.9 | 2.9 |
-| loop | 5 | 0.2 | 1.0 |
-| leak | 1 | 0.7 | 0.7 |
-| all of `signoff run signoff/osamar.toml` | 127 | | 513 |
+| margins | 60 | 4.6 | 278.3 |
+| func_aged | 5 | 23.0 | 115.1 |
+| func | 5 | 22.5 | 112.7 |
+| wwl | 40 | 1.0 | 40.2 |
+| ctrl | 5 | 2.2 | 11.0 |
+| start | 5 | 2.1 | 10.7 |
+| model | 5 | 1.4 | 7.2 |
+| access | 1 | 3.2 | 3.2 |
+| flow | 1 | 2.6 | 2.6 |
+| loop | 5 | 0.3 | 1.6 |
+| leak | 1 | 1.0 | 1.0 |
+| seq | 1 | 0.7 | 0.7 |
+| all of `signoff run signoff/osamar.toml` | 134 | | 584 |
+
+The three planted faults of signoff/osamar.toml took 177 s of the run. The model, seq and flow
+benches add about 11 processor minutes to the run of 67165a7.
 
 The budget is 360 processor minutes and the goal 200. The margins bench came down from 319
 minutes (closing CI run of 0782dc7) to 253 with the search start 40 mV above cell 0's level. The
 extracted column made func and func_aged about 1 minute a run slower, and the access bench's
-20 ps step doubled its time. A machine of 2 cores would need about 250 minutes for this run.
+20 ps step doubled its time. A machine of 2 cores would need about 260 to 290 minutes for this
+run, beyond the 120 minutes at which CI stops.
 
 Three attempts on the margins bench are recorded. The search start 40 mV above cell 0's level
 was taken (319 to 253 minutes). A die reltol of 1e-3 moved c0 in 3 of 18 samples and was not
@@ -326,6 +365,11 @@ Runs that CI cannot hold are make targets, and their results are committed under
 | `make pex` | the extracted column with its write driver and sense stage, every row written and read at each corner | runs/pex |
 | `make layout` | the drawn column's DRC, LVS, extraction and leakage row (signoff/bitcol.toml) | doc/bitcol.png |
 | `make modelsweep` | every die of runs/mc as model parameters, the tester's procedure through the sequencer and the model | runs/modelsweep |
+| `make model` | the model's self-checking testbench (also in `make test`) | prints reads and failures |
+| `make seq`, `make flow` | the seq and flow benches alone, as signoff runs them | printed figures |
+| `make -j2 timing` | set-up and hold of ctrl's input latches at ss and at ff (section Set-up and hold) | runs/timing |
+| `make curves` | the runs behind the datasheet's curves | runs/curves |
+| `make plots` | the datasheet's figures from runs/curves and runs/mc (installs gnuplot-nox if missing) | doc/*.png |
 
 The codes that the cell 0 rule of the margins search skips are checked from the other side by a
 run of the margins bench with `MARGINS_SKIP_CHECK=1` (runs/skip_check).

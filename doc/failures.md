@@ -189,3 +189,14 @@ With the capacitance mended, the model read 12.9 % fast at ss, because at -40 C 
 barely conducts at RWL 50 % and the wordline is still rising. The model adds t_turn_on, the charge
 that the RWL edge withholds from the read stack, and reads 4.8 % fast.
 
+## Set-up and hold brackets that failed their check
+The timing bench first moved every input group near its edge in one deck. At ss the hold of RE
+then passed 10 ps below its bracket when every group sat at its failing end, and checked with the
+other groups passing, the set-up of RE at ss and of WE at ff fell outside their brackets: one
+input's capture moves another's. Each group now runs in decks of its own with the other groups'
+edges 2 ns from the clock, and every bracket then holds at a 20 ps step limit.
+
+## A half-written ngspice start-up file
+Two bench processes started at once, and one ngspice read the start-up file while the other
+process was writing it, so it ran without the kit's OSDI models and stopped on an unknown model.
+The file is written aside and renamed into place.
