@@ -113,7 +113,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # every configuration, whole; only its last line decides
-signoff: netlist drawn build/lvs/bitcol.spice
+signoff: netlist drawn build/lvs/bitcol.spice build/lvs/bitcol_split.spice
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -141,11 +141,19 @@ build/lvs/bitcol.spice: xschem/lvs/bitcol.sch xschem/bitcell.sym
 	sed -i '/^\.end$$/d' $@
 	@grep -q '^\.subckt bitcol ' $@ || { echo "no .subckt bitcol in $@"; rm -f $@; exit 1; }
 
-layout: netlist drawn build/lvs/bitcol.spice
+build/lvs/bitcol_split.spice: xschem/lvs/gen_split.tcl build/lvs/bitcol.spice build/netlist/bitcell.spice
+	tclsh xschem/lvs/gen_split.tcl build/lvs/bitcol.spice build/netlist/bitcell.spice $@
+
+layout: netlist drawn build/lvs/bitcol.spice build/lvs/bitcol_split.spice
 	signoff run signoff/bitcol.toml
 
 picture: drawn
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) xschem/plot_bitcol.py build/layout/bitcol.gds doc/bitcol.png
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) xschem/plot_bitcol.py build/layout doc
+
+# LU.b and the wide-line spacing measured on the drawn array as the specification states them
+.PHONY: kitrules
+kitrules: drawn
+	$(PYTHON_EXE) layout/kit_rules.py build/layout/bitarray.gds
 
 clean:
 	rm -rf build

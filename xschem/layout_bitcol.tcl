@@ -2,18 +2,75 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc xschem/layout_bitcol.tcl
 
 set rows 16
+set columns 16
 set height 2.62
 set width 4.16
+set axis 1.52
 set out build/layout
 
-# bitcell shapes in um, origin on the VSS rail
-proc bitcell_shapes {} {
-  global height width
-  set top $height
+# left half of the 6T core, mirrored about the axis
+proc core_half {} {
+  global height
   set shapes {}
 
-  # substrate and well ties, shared with the mirrored neighbours
-  lappend shapes {psd 0.11 -0.15 4.11 0.15}
+  # pull-down and access strip
+  lappend shapes {ndiff 0.11 0.71 1.52 0.91}
+  foreach x {0.11 0.68} {
+    lappend shapes [list ndiff $x 0.66 [expr {$x + 0.30}] 0.96]
+    lappend shapes [list ndc [expr {$x + 0.07}] 0.73 [expr {$x + 0.23}] 0.89]
+  }
+
+  # pull-up strip
+  lappend shapes {pdiff 0.36 1.74 1.52 2.14}
+  lappend shapes {pdc 0.43 1.86 0.59 2.02}
+
+  # access gate and the write wordline between the access gates
+  lappend shapes {poly 0.48 0.35 0.61 1.09}
+  lappend shapes {poly 0.48 0.22 1.52 0.35}
+
+  # latch gate, 0.13 um over the pull-down and 0.6 um over the pull-up, with a pad for either link
+  lappend shapes {poly 1.17 0.53 1.30 1.56}
+  lappend shapes {poly 0.70 1.56 1.30 2.32}
+  lappend shapes {poly 1.085 1.03 1.385 1.67}
+
+  # storage node
+  lappend shapes {m1 0.70 0.73 0.96 0.89}
+  lappend shapes {m1 0.75 0.73 0.91 2.02}
+  lappend shapes {m1 0.43 1.81 0.91 2.07}
+
+  # bitline contact to its via
+  lappend shapes {m1 0.13 0.73 0.39 0.89}
+  lappend shapes {m1 0.18 0.335 0.34 0.89}
+  lappend shapes {m1 0.18 0.335 1.115 0.545}
+  lappend shapes {v1 0.87 0.34 1.07 0.54}
+  lappend shapes [list m2 0.87 0 1.07 $height]
+
+  # ground strap
+  lappend shapes [list m2 0.40 -0.15 0.60 [expr {$height + 0.15}]]
+  lappend shapes {m1 0.35 -0.11 0.65 0.11}
+  lappend shapes {v1 0.40 -0.10 0.60 0.10}
+  return $shapes
+}
+
+proc mirror_shapes {shapes} {
+  global axis
+  set mirrored {}
+  foreach shape $shapes {
+    lassign $shape type x1 y1 x2 y2
+    lappend mirrored [list $type [expr {2 * $axis - $x2}] $y1 [expr {2 * $axis - $x1}] $y2]
+  }
+  return $mirrored
+}
+
+# bitcell shapes in um, origin on the VSS rail; split cuts QB's read branch off at QB's strap
+proc bitcell_shapes {{split 0}} {
+  global height width
+  set top $height
+  set half [core_half]
+  set shapes [concat $half [mirror_shapes $half]]
+
+  # substrate and well ties, shared with the neighbours on every side
+  lappend shapes [list psd 0 -0.15 $width 0.15]
   foreach x {0.51 1.44 2.41 3.37} {
     lappend shapes [list psc $x -0.08 [expr {$x + 0.16}] 0.08]
   }
@@ -27,11 +84,27 @@ proc bitcell_shapes {} {
   lappend shapes [list m1 0 -0.10 $width 0.10]
   lappend shapes [list m1 0 [expr {$top - 0.10}] $width [expr {$top + 0.10}]]
 
-  # pull-downs and access devices, mirrored about x = 1.52
-  lappend shapes {ndiff 0.11 0.71 2.93 0.91}
-  foreach x {0.11 0.68 1.37 2.06 2.63} {
-    lappend shapes [list ndiff $x 0.66 [expr {$x + 0.30}] 0.96]
-    lappend shapes [list ndc [expr {$x + 0.07}] 0.73 [expr {$x + 0.23}] 0.89]
+  # shared ground and supply contacts on the axis
+  lappend shapes {ndiff 1.37 0.66 1.67 0.96}
+  lappend shapes {ndc 1.44 0.73 1.60 0.89}
+  lappend shapes {pdc 1.44 1.86 1.60 2.02}
+  lappend shapes {m1 1.39 0.73 1.65 0.89}
+  lappend shapes {m1 1.44 0.00 1.60 0.73}
+  lappend shapes [list m1 1.44 1.81 1.60 $top]
+  lappend shapes [list m2 1.42 -0.15 1.62 [expr {$top + 0.15}]]
+  lappend shapes [list m1 1.37 [expr {$top - 0.11}] 1.67 [expr {$top + 0.11}]]
+  lappend shapes [list v1 1.42 [expr {$top - 0.10}] 1.62 [expr {$top + 0.10}]]
+
+  # The cross-coupling links must cross the axis, which no mirrored pair can do, so they sit
+  # at two heights on identical pads. Q takes the upper one, QB the lower one on to the read stack.
+  lappend shapes {pc 1.725 1.44 1.885 1.60}
+  lappend shapes {m1 0.75 1.44 1.935 1.60}
+  lappend shapes {pc 1.155 1.10 1.315 1.26}
+  if {$split} {
+    lappend shapes {m1 1.105 1.10 2.29 1.26}
+    lappend shapes {m1 2.55 1.10 3.18 1.26}
+  } else {
+    lappend shapes {m1 1.105 1.10 3.18 1.26}
   }
 
   # read stack, upright beside the well
@@ -40,31 +113,8 @@ proc bitcell_shapes {} {
   lappend shapes {ndc 3.37 0.73 3.53 0.89}
   lappend shapes {ndiff 3.30 1.71 3.60 2.01}
   lappend shapes {ndc 3.37 1.78 3.53 1.94}
-
-  # pull-ups
-  lappend shapes {pdiff 0.36 1.74 2.68 2.14}
-  foreach x {0.43 1.44 2.45} {
-    lappend shapes [list pdc $x 1.86 [expr {$x + 0.16}] 2.02]
-  }
-
-  # write wordline poly and its contact
-  lappend shapes {poly 0.48 0.22 4.01 0.35}
-  lappend shapes {poly 3.71 0.22 4.01 0.52}
-  lappend shapes {pc 3.78 0.29 3.94 0.45}
-  lappend shapes {poly 0.48 0.35 0.61 1.09}
-  lappend shapes {poly 2.43 0.35 2.56 1.09}
-
-  # latch gates: 0.13 um over the pull-downs, 0.6 um over the pull-ups
-  lappend shapes {poly 1.17 0.53 1.30 1.56}
-  lappend shapes {poly 0.70 1.56 1.30 2.32}
-  lappend shapes {poly 1.085 1.03 1.385 1.33}
-  lappend shapes {pc 1.155 1.10 1.315 1.26}
-  lappend shapes {poly 1.74 0.53 1.87 1.56}
-  lappend shapes {poly 1.74 1.56 2.34 2.32}
-  lappend shapes {poly 1.655 1.37 1.955 1.67}
-  lappend shapes {pc 1.725 1.44 1.885 1.60}
-
-  # read stack gates
+  lappend shapes {m1 3.32 0.73 3.58 0.89}
+  lappend shapes {m1 3.37 0.00 3.53 0.73}
   lappend shapes {poly 2.90 1.03 3.73 1.16}
   lappend shapes {poly 2.90 1.03 3.20 1.33}
   lappend shapes {pc 2.97 1.10 3.13 1.26}
@@ -72,43 +122,16 @@ proc bitcell_shapes {} {
   lappend shapes {poly 3.74 1.425 4.04 1.725}
   lappend shapes {pc 3.81 1.495 3.97 1.655}
 
-  # Q
-  lappend shapes {m1 0.70 0.73 0.96 0.89}
-  lappend shapes {m1 0.75 0.73 0.91 2.02}
-  lappend shapes {m1 0.75 1.44 1.935 1.60}
-  lappend shapes {m1 0.43 1.81 0.91 2.07}
-
-  # QB, on to the read stack gate
-  lappend shapes {m1 2.08 0.73 2.34 0.89}
-  lappend shapes {m1 2.13 0.73 2.29 2.02}
-  lappend shapes {m1 2.13 1.81 2.61 2.07}
-  lappend shapes {m1 1.105 1.10 3.18 1.26}
-
-  # ground and supply contacts
-  lappend shapes {m1 1.39 0.73 1.65 0.89}
-  lappend shapes {m1 1.44 0.00 1.60 0.73}
-  lappend shapes {m1 3.32 0.73 3.58 0.89}
-  lappend shapes {m1 3.37 0.00 3.53 0.73}
-  lappend shapes [list m1 1.44 1.81 1.60 $top]
-
-  # bitline contacts to their vias
-  lappend shapes {m1 0.18 0.335 0.34 0.94}
-  lappend shapes {m1 0.18 0.335 1.115 0.545}
-  lappend shapes {v1 0.87 0.34 1.07 0.54}
-  lappend shapes {m1 2.65 0.73 2.91 0.89}
-  lappend shapes {m1 2.70 0.335 2.86 0.73}
-  lappend shapes {m1 2.065 0.335 2.86 0.545}
-  lappend shapes {v1 2.11 0.34 2.31 0.54}
+  # read bitline
   lappend shapes {m1 3.37 1.73 3.53 2.205}
   lappend shapes {m1 3.305 1.995 3.595 2.205}
   lappend shapes {v1 3.35 2.00 3.55 2.20}
-
-  # bitlines, evenly spaced
-  lappend shapes [list m2 0.87 0 1.07 $top]
-  lappend shapes [list m2 2.11 0 2.31 $top]
   lappend shapes [list m2 3.35 0 3.55 $top]
 
   # wordlines
+  lappend shapes {poly 1.52 0.22 4.01 0.35}
+  lappend shapes {poly 3.71 0.22 4.01 0.52}
+  lappend shapes {pc 3.78 0.29 3.94 0.45}
   lappend shapes {m1 3.73 0.29 3.99 0.45}
   lappend shapes {m1 3.73 0.28 4.07 0.56}
   lappend shapes {v1 3.79 0.285 3.99 0.485}
@@ -130,7 +153,7 @@ set port_shapes {
   WWL m3 {0 0.62 0.30 0.82}
   RWL m3 {0 1.64 0.30 1.84}
   WBL m2 {0.87 1.2 1.07 1.4}
-  WBLB m2 {2.11 1.2 2.31 1.4}
+  WBLB m2 {1.97 1.2 2.17 1.4}
   RBL m2 {3.35 1.2 3.55 1.4}
 }
 
@@ -185,53 +208,93 @@ add_port VSS metal1 0 -0.10 0.30 0.10
 save bitcell
 gds write bitcell.gds
 
-# column of 16, odd rows mirrored so that neighbours share rails, ties and bitline vias
-load bitcol
-foreach types $paint_order {
-  for {set r 0} {$r < $rows} {incr r} {
-    if {$r % 2} {
-      place_row $shapes [expr {($r + 1) * $height}] 1 $types
-    } else {
-      place_row $shapes [expr {$r * $height}] 0 $types
+# column of 16, odd rows mirrored so that neighbours share rails, ties and straps
+proc draw_column {name shapes} {
+  global paint_order rows height
+  load $name
+  foreach types $paint_order {
+    for {set r 0} {$r < $rows} {incr r} {
+      if {$r % 2} {
+        place_row $shapes [expr {($r + 1) * $height}] 1 $types
+      } else {
+        place_row $shapes [expr {$r * $height}] 0 $types
+      }
     }
   }
+
+  for {set r 0} {$r < $rows} {incr r} {
+    if {$r % 2} {
+      set base [expr {($r + 1) * $height}]
+      add_port WWL$r metal3 0 [expr {$base - 0.82}] 0.30 [expr {$base - 0.62}]
+      add_port RWL$r metal3 0 [expr {$base - 1.84}] 0.30 [expr {$base - 1.64}]
+    } else {
+      set base [expr {$r * $height}]
+      add_port WWL$r metal3 0 [expr {$base + 0.62}] 0.30 [expr {$base + 0.82}]
+      add_port RWL$r metal3 0 [expr {$base + 1.64}] 0.30 [expr {$base + 1.84}]
+    }
+  }
+  add_port WBL metal2 0.87 1.2 1.07 1.4
+  add_port WBLB metal2 1.97 1.2 2.17 1.4
+  add_port RBL metal2 3.35 1.2 3.55 1.4
+  add_port VDD metal2 1.42 1.2 1.62 1.4
+  add_port VSS metal2 0.40 1.2 0.60 1.4
+  save $name
+  gds write $name.gds
 }
 
-# supply straps at the column edges join the rails
-set column_top [expr {$rows * $height}]
-paint_rect m2 -0.50 -0.15 -0.20 [expr {$column_top + 0.15}]
-paint_rect m2 4.36 [expr {$height - 0.15}] 4.66 [expr {$column_top - $height + 0.15}]
-for {set r 0} {$r <= $rows} {incr r 2} {
-  set y [expr {$r * $height}]
-  paint_rect m1 -0.50 [expr {$y - 0.15}] -0.20 [expr {$y + 0.15}]
-  paint_rect m1 -0.50 [expr {$y - 0.10}] 0 [expr {$y + 0.10}]
-  paint_rect v1 -0.45 [expr {$y - 0.10}] -0.25 [expr {$y + 0.10}]
-}
-for {set r 1} {$r < $rows} {incr r 2} {
-  set y [expr {$r * $height}]
-  paint_rect m1 $width [expr {$y - 0.10}] 4.66 [expr {$y + 0.10}]
-  paint_rect m1 4.36 [expr {$y - 0.15}] 4.66 [expr {$y + 0.15}]
-  paint_rect v1 4.41 [expr {$y - 0.10}] 4.61 [expr {$y + 0.10}]
+draw_column bitcol $shapes
+
+# The same column with every QB's read branch cut off at its strap, drawn only so that the
+# extraction gives QB's wiring without the branch beside Q's.
+draw_column bitcol_split [bitcell_shapes 1]
+
+# columns 0 to 8 stepped, then mirrored in pairs, so that the array holds both kinds of junction
+proc column_mirrored {c} {
+  expr {$c > 8 && $c % 2}
 }
 
-# ports
+load bitarray
+for {set c 0} {$c < $columns} {incr c} {
+  set x [expr {$c * $width}]
+  if {[column_mirrored $c]} {
+    box [um [expr {$x + $width}]] 0um [um [expr {$x + $width}]] 0um
+    getcell bitcol h child 0 0
+  } else {
+    box [um $x] 0um [um $x] 0um
+    getcell bitcol child 0 0
+  }
+  identify x$c
+}
+
+proc add_metal_port {name type layer x1 y1 x2 y2} {
+  paint_rect $type $x1 $y1 $x2 $y2
+  add_port $name $layer $x1 $y1 $x2 $y2
+}
+
 for {set r 0} {$r < $rows} {incr r} {
   if {$r % 2} {
     set base [expr {($r + 1) * $height}]
-    add_port WWL$r metal3 0 [expr {$base - 0.82}] 0.30 [expr {$base - 0.62}]
-    add_port RWL$r metal3 0 [expr {$base - 1.84}] 0.30 [expr {$base - 1.64}]
+    add_metal_port WWL$r m3 metal3 0 [expr {$base - 0.82}] 0.30 [expr {$base - 0.62}]
+    add_metal_port RWL$r m3 metal3 0 [expr {$base - 1.84}] 0.30 [expr {$base - 1.64}]
   } else {
     set base [expr {$r * $height}]
-    add_port WWL$r metal3 0 [expr {$base + 0.62}] 0.30 [expr {$base + 0.82}]
-    add_port RWL$r metal3 0 [expr {$base + 1.64}] 0.30 [expr {$base + 1.84}]
+    add_metal_port WWL$r m3 metal3 0 [expr {$base + 0.62}] 0.30 [expr {$base + 0.82}]
+    add_metal_port RWL$r m3 metal3 0 [expr {$base + 1.64}] 0.30 [expr {$base + 1.84}]
   }
 }
-add_port WBL metal2 0.87 1.2 1.07 1.4
-add_port WBLB metal2 2.11 1.2 2.31 1.4
-add_port RBL metal2 3.35 1.2 3.55 1.4
-add_port VDD metal2 4.36 3.0 4.66 3.3
-add_port VSS metal2 -0.50 1.0 -0.20 1.3
-save bitcol
-gds write bitcol.gds
+foreach {name x1 x2} {WBL 0.87 1.07 WBLB 1.97 2.17 RBL 3.35 3.55} {
+  for {set c 0} {$c < $columns} {incr c} {
+    set x [expr {$c * $width}]
+    if {[column_mirrored $c]} {
+      add_metal_port $name$c m2 metal2 [expr {$x + $width - $x2}] 1.2 [expr {$x + $width - $x1}] 1.4
+    } else {
+      add_metal_port $name$c m2 metal2 [expr {$x + $x1}] 1.2 [expr {$x + $x2}] 1.4
+    }
+  }
+}
+add_metal_port VDD m2 metal2 1.42 1.2 1.62 1.4
+add_metal_port VSS m2 metal2 0.40 1.2 0.60 1.4
+save bitarray
+gds write bitarray.gds
 
 quit -noprompt
