@@ -476,3 +476,71 @@ specification and the flow's platform files, and ran two scratch decks of a read
      - None needed: the monitor counts commanded writes and half-selects, and the capture
        checks run only while EN is high, which the sequencer raises after its reset.
      - ``seq`` bench (``failures`` = 0 on dies with c0 above 0).
+
+Review of the drawn column and of the array plan
+------------------------------------------------
+
+The column as first drawn was read as layout script, extraction, decks and run logs, and the
+array plan was then given with the specification to one reviewer that had no part in it. The
+findings that concern the drawing are below. The findings on loads, leakage, the extracted
+capacitance and the records (F2, F3, F5, F7, F8, G3, G4) are not repaired yet and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The column's M2 supply straps lay outside the 4.16 um pitch, so two columns abutted at
+       the pitch put one column's VSS strap on the other's wordline pads and shorted VSS to all
+       32 wordlines. Only a column was drawn.
+     - serious
+     - The VDD strap runs on the cell's axis and the VSS straps as a mirrored pair inside the
+       pitch. The layout script draws the 16 x 16 array, listed as cell ``bitarray``, with its
+       LVS netlist typed out by ``xschem/lvs/gen_bitarray.tcl``.
+     - ``drc`` and ``lvs`` of ``bitarray`` in signoff/bitcol.toml; planted fault
+       ``array_strap_outside_pitch.patch`` (drc fails on ``bitarray`` only).
+   * - F4
+     - The cell's halves matched in active area only. Extracted Q was 0.98 fF against QB
+       1.22 fF, and WBLB coupled more to QB than WBL to Q.
+     - moderate
+     - The 6T core and the write bitlines are drawn as one half and its mirror image about the
+       cell's axis. The two cross-coupling links sit at two heights on identical pads.
+     - ``nodes`` bench and row ``storage_node_mismatch`` in signoff/bitcol.toml, with
+       ``tests/nodes.test``.
+   * - F6
+     - The planted layout fault removed every tie, and ties drawn without contacts passed the
+       kit's deck.
+     - moderate
+     - The array has its own fault from the abutment slip of F1, and a second fault draws the
+       ties without their contacts.
+     - planted faults ``array_strap_outside_pitch.patch`` (drc) and
+       ``ties_without_contacts.patch`` (lvs) in signoff/bitcol.toml.
+   * - G1
+     - Stepped at the pitch, the tie strips of neighbouring columns were 0.16 um apart, and
+       0.10 um when mirrored, both under Act.b.
+     - serious
+     - The tie strip, both Metal1 rails and the Metal3 wordlines run across the whole pitch. The
+       array steps columns 0 to 8 and mirrors every other column from 9, so it holds both
+       kinds of junction.
+     - ``drc`` of ``bitarray``.
+   * - G2
+     - The kit's deck flags an N+ area only when no part of it lies within 20 um of a tie, so an
+       N+ strip from 20.00 to 20.30 um passes.
+     - serious
+     - The project's own script (``layout/kit_rules.py``) measures LU.b and the wide-line
+       spacing as the specification states them on the drawn array.
+     - ``kitrules`` bench with rows ``kit_rules_lub``, ``kit_rules_wide`` and
+       ``kit_rules_examined`` in signoff/bitcol.toml; ``tests/kit_rules.test`` (the straddling
+       strip among its cases).
+   * - G5
+     - The read stack hangs on QB alone, so an 8T cell cannot be mirrored in every layer.
+     - moderate
+     - Only the 6T core and the write bitlines are mirrored. The layout script also draws
+       ``bitcol_split``, the column with every QB's read branch cut off at its strap, and Q is
+       compared with QB in its extraction, less QB's couplings to the branch and the read port.
+     - ``nodes`` bench (Q 1.018 fF, QB 0.994 fF, 2.5 %).

@@ -41,9 +41,12 @@ The leaf blocks are xschem schematics in `xschem/`, and the macro is hand-writte
 `spice/osamar.spice`. The bitcell, the WWL driver stage, the write driver and the sense stage are
 drawn by hand. The schematics of the row decoder, the control block, the column and the level
 generator are typed out by the scripts beside them (`gen_*.tcl`, `gen_wwlgen.py`), and each
-generated file says so. The bitcell and the 16-cell column are drawn in Magic by
-`xschem/layout_bitcol.tcl` and checked, extracted and simulated in their own configuration,
-`signoff/bitcol.toml` (column picture in `doc/bitcol.png`).
+generated file says so. The bitcell, the 16-cell column and the 16 x 16 array are drawn in Magic
+by `xschem/layout_bitcol.tcl` and checked, extracted and simulated in their own configuration,
+`signoff/bitcol.toml`. The cell's 6T core and write bitlines are drawn as one half and its mirror
+image, and the read stack hangs on QB beside them. The column tiles at its 4.16 um pitch, stepped
+or mirrored, and the array's LVS netlist is typed out by `xschem/lvs/gen_bitarray.tcl` (pictures
+in `doc/bitcell.png`, `doc/bitcol.png` and `doc/bitarray.png`).
 
 ## Ports
 
@@ -133,7 +136,7 @@ run `signoff run` on each configuration in `signoff/`:
 make test
 ```
 
-`make layout` draws the column and runs its configuration alone. CI runs `.ci/run`, which
+`make layout` draws the cell, the column and the array and runs their configuration alone. CI runs `.ci/run`, which
 installs what it needs and calls `make test`.
 
 The real-number model's self-checking testbench, the sequencer's bench around the model with its
@@ -159,7 +162,7 @@ Make targets, says what each runs.
 | IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT` | models, xschem symbols |
 | tclsh 8.6 with tcltest | benches and tests |
 | python3 | the level generator's schematic script, the column picture |
-| Magic 8.3, KLayout 0.30, netgen 1.5 | drawing, DRC, LVS and extraction of the column |
+| Magic 8.3, KLayout 0.30 with its Python module, netgen 1.5 | drawing, DRC, LVS and extraction of the cell, column and array; the project's LU.b and wide-line script |
 | Icarus Verilog 13 | the model, the sequencer's bench and reset test |
 | Yosys 0.69 (read_slang), OpenROAD 26Q2 with OpenROAD-flow-scripts under `$FLOW_HOME` | the sequencer's flow |
 | gnuplot 6 | the datasheet's figures (`make plots` only) |

@@ -22,6 +22,8 @@ because their trim searches decide each next simulation from the last one.
 | flow | command, no corners | the sequencer through the OpenROAD flow, timed alone at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
 | model | command | block simulations that give the model its parameters, the transistor read of the extracted column, and the model's read of the same row (section The model) | t_access_transistor_ns, t_access_model_ns, err_pct, the parameters |
 | leak (bitcol) | deck | the drawn column alone, extracted, in its standby state, every current into it counted | i_per_bit_na |
+| nodes (bitcol) | command, no corners | the extraction of bitcol_split, the drawn column with every QB's read branch cut off at its strap; Q's wiring capacitance in row 7 against QB's less its couplings to the branch, RWL7, RBL and the read stack's inner node | q_ff, qb_ff, read_ff, mismatch_pct |
+| kitrules (bitcol) | command, no corners | `layout/kit_rules.py` on the drawn array's GDS: LU.b as N+ outside an N-well less the contacted substrate ties grown by 20 um, and the space beside every wide line on Metal1 to Metal5 and TopMetal2; the array's extraction gives the transistor count | lub_violations, lub_nplus_areas, lub_ties, lub_farthest_um, wide_lines, wide_violations, transistors |
 
 The write margin and the trims use a 9.5 ns WWL pulse, the access phase at 50 MHz. The aging is
 applied by DELVTO on the kit's PSP instance and adds to any mismatch draw or shift. The margins,
@@ -363,13 +365,15 @@ Runs that CI cannot hold are make targets, and their results are committed under
 | `make mc` | margins dies at sf and fs in draws of 50 a corner (`make mc`, then `make mc MC_DRAW=2`), 100 each in all | runs/mc |
 | `make tmsweep` | the transistor macro at 1.08 V, -40 and 85 C, every code, pattern and half-select hammer | runs/tmsweep |
 | `make pex` | the extracted column with its write driver and sense stage, every row written and read at each corner | runs/pex |
-| `make layout` | the drawn column's DRC, LVS, extraction and leakage row (signoff/bitcol.toml) | doc/bitcol.png |
+| `make layout` | the drawn cell, column and array with their DRC, LVS and extraction, the column's leakage row, the storage-node row and the kit-rule rows (signoff/bitcol.toml) | printed figures |
 | `make modelsweep` | every die of runs/mc as model parameters, the tester's procedure through the sequencer and the model | runs/modelsweep |
 | `make model` | the model's self-checking testbench (also in `make test`) | prints reads and failures |
 | `make seq`, `make flow` | the seq and flow benches alone, as signoff runs them | printed figures |
 | `make -j2 timing` | set-up and hold of ctrl's input latches at ss and at ff (section Set-up and hold) | runs/timing |
 | `make curves` | the runs behind the datasheet's curves | runs/curves |
 | `make plots` | the datasheet's figures from runs/curves and runs/mc (installs gnuplot-nox if missing) | doc/*.png |
+| `make kitrules` | the project's LU.b and wide-line script on the drawn array | printed figures |
+| `make picture` | the pictures of the drawn cell, column and array | doc/bitcell.png, doc/bitcol.png, doc/bitarray.png |
 
 The codes that the cell 0 rule of the margins search skips are checked from the other side by a
 run of the margins bench with `MARGINS_SKIP_CHECK=1` (runs/skip_check).

@@ -200,3 +200,19 @@ edges 2 ns from the clock, and every bracket then holds at a 20 ps step limit.
 Two bench processes started at once, and one ngspice read the start-up file while the other
 process was writing it, so it ran without the kit's OSDI models and stopped on an unknown model.
 The file is written aside and renamed into place.
+
+## Supply vias on the narrow rails
+Once the supply straps moved inside the pitch, their vias sat on the 0.2 um Metal1 rails, which
+enclose a 0.19 um cut by only 5 nm (V1.c, V1.c1). Every strap via has a Metal1 pad 0.22 um high.
+
+## Bitline contact close to the QB link
+Mirroring the WBL contact put the Metal1 end cap of the WBLB contact 0.16 um from QB's link
+(M1.b). Both bitline contacts take their end cap sideways on a pad 0.26 um wide, so the Metal1
+stops at the top of the cut.
+
+## QB's read branch counted in its wiring
+With the core mirrored, the nodes bench still read QB 18.2 % above Q, because subtracting QB's
+couplings to RWL, RBL and the read stack left the 0.23 fF of the branch's own Metal1 and poly
+from QB's strap to the read gate in QB. The layout script also draws bitcol_split, the column
+with that branch cut off at QB's strap, and the bench reads both nodes from its extraction
+(2.5 %).
