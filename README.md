@@ -67,7 +67,7 @@ and Q[7:0].
 
 Every figure below is from the run of `.ci/run` (`make test`: the Tcl tests, the model's
 testbench, then `signoff run signoff/bitcol.toml` and `signoff run signoff/osamar.toml`) on a
-clean clone of commit 7fc9eae with an empty HOME, 2026-12-25, ngspice 45 with the kit's models.
+clean clone of commit 560e6fb with an empty HOME, 2026-12-25, ngspice 45 with the kit's models.
 Both configurations ended in SIGNOFF PASS. In func, func_aged, access, leak, start, ctrl and model
 the column is the extracted netlist of the drawn column (capacitance only) and the other blocks
 are schematics; the margins, wwl and loop benches hold no column and run on schematics. The
@@ -77,10 +77,10 @@ osamar datasheet gives every figure at every corner.
 |---|---|---|---|---|
 | checkerboard and inverse, bits read right (func) | 768 | 768 | tt, ss, ff, sf, fs | extracted column, transistors |
 | the same, aged +30 mV (func_aged) | 768 | 768 | tt, ss, ff, sf, fs | extracted column, transistors |
-| fused code of the func trim (write-weak cell) | | 4 at tt, 6 at ss, 3 at ff, 5 at sf, 3 at fs | each | extracted column |
-| read access, RWL 50 % to Q 50 % | at most 5 ns | 0.948 ns | ss | extracted column, transistors |
-| clock to Q, CLK 50 % falling to Q 50 % | ports table: 5 ns | 2.181 ns | ss | extracted column, transistors |
-| model's read access against the transistors' | at most 10 % | 5.8 % (worst corner ff); 5.0 tt, 4.8 ss, 5.4 sf, 4.9 fs | every corner | model against extracted column |
+| fused code of the func trim (write-weak cell) | | 4 at tt, 5 at ss, 3 at ff, 5 at sf, 3 at fs | each | extracted column |
+| read access, RWL 50 % to Q 50 % | at most 5 ns | 0.961 ns | ss | extracted column, transistors |
+| clock to Q, CLK 50 % falling to Q 50 % | ports table: 5 ns | 2.196 ns | ss | extracted column, transistors |
+| model's read access against the transistors' | at most 10 % | 6.3 % (worst corner ff); 5.7 tt, 5.3 ss, 6.0 sf, 5.5 fs | every corner | model against extracted column |
 | aged half-select SNM, mean - 3 sigma of 12 dies | at least 30 mV | 172.7 mV (worst corner ff) | every corner | schematic, mismatch |
 | the same at 1.08 V (stretch) | at least 60 mV | 177.1 mV (worst corner fs) | ss, sf, fs | schematic, mismatch |
 | fresh write margin, mean - 3 sigma of 12 dies | at least 30 mV | 86.6 mV (worst corner sf) | every corner | schematic, mismatch |
@@ -90,25 +90,28 @@ osamar datasheet gives every figure at every corner.
 | the same, drawn column alone (signoff/bitcol.toml) | at most 1.2 nA | 0.863 nA | ff | extracted (capacitance) |
 | the same (stretch) | at most 0.5 nA | 0.843 nA, missed | ff | extracted column |
 | standby current per bit of the whole macro, IBIAS included | | 24.8 nA (19.6 of it IBIAS) | ff | extracted column |
-| average power, writes and reads alternating | at most 250 uW | 116.8 uW | tt | extracted column, transistors |
+| average power, writes and reads alternating | at most 250 uW | 122.5 uW | tt | extracted column, transistors |
 | sequencer bench around the model: failures | 0 | 0 (13 dies) | | model, Icarus |
 | sequencer outputs unknown after reset | 0 | 0 | | RTL, Icarus |
 | sequencer flow: routing, antenna and DRC violations | 0 | 0 | | OpenROAD flow |
 | sequencer worst slack, slow / fast corner, 5 % derate | at least 0 | 0.696 / 0.173 ns | Liberty corners | routed netlist |
 | VWWL 1 us after EN with CLK parked low (project's row) | at most 20 mV | 3.7 mV (worst corner ss) | every corner | extracted column |
 | first write and read after wake, data kept through standby (project's row) | 11 checks | 11 | every corner | extracted column |
-| smallest control gap at the array's nodes (project's row) | at least 150 ps | 174 ps (worst corner sf) | every corner | extracted column |
+| smallest control gap at the array's nodes (project's row) | at least 150 ps | 178 ps (worst corner sf) | every corner | extracted column |
 | set-up and hold that ctrl's input latches need (timing bench, not in CI) | ports table: 1 ns, 0.6 ns | -0.234 and 0.539 ns at ss, -0.133 and 0.258 ns at ff | ss, ff | schematic (runs/timing, 7fc9eae) |
-| bitcell area, drawn (pitch 4.16 x 2.62 um; plan target 5 um2) | | 13.27 um2 bounding box, 10.9 um2 pitch | | layout |
+| bitcell, drawn (pitch 4.16 x 2.62 um; plan target 5 um2) | | 10.90 um2 a bit by pitch, 13.46 um2 bounding box alone | | layout |
+| 16 x 16 array, drawn, with DRC and LVS | | 66.56 x 41.92 um, 2816.7 um2 bounding box, 11.0 um2 a bit | | layout |
+| storage nodes' wiring in row 7, Q and QB without its read branch (project's row) | at most 5 % apart | 1.018 and 0.994 fF, 2.5 % | | extracted column |
+| LU.b and wide-line spacing as the specification states them (project's rows) | 0 | 0 and 0; farthest N+ point 1.86 um from a tie | | drawn array |
 
-The planted faults, each a patch applied to a copy, were all caught in that run: the layout
-fault in signoff/bitcol.toml, and in signoff/osamar.toml the Miller capacitor returned to VSS
-(loop phase margin), the sense keeper drawn with W and L swapped (model error) and the hammer
-writing both bytes (sequencer bench). The whole `make test` took 78 minutes (4,652 s) on 8 cores
-and `signoff run` cost 584 processor minutes, above the budget of 360 and the CI aim of 30
-minutes; both stay open in `signoff/pending`. The run shared the machine with runs of the timing
-bench (two to ten ngspice runs at a time), which slowed it: func took 22.5 processor minutes a run
-against 19.6 in the closing run of 67165a7. No corner, sample or row is left out to shorten it.
+The planted faults, each a patch applied to a copy, were all caught in that run: in
+signoff/bitcol.toml the column without substrate ties (drc), the array whose VDD straps lie
+half outside the pitch (drc of the array) and the ties without contacts (lvs), and in
+signoff/osamar.toml the Miller capacitor returned to VSS (loop phase margin), the sense keeper
+drawn with W and L swapped (model error) and the hammer writing both bytes (sequencer bench). The
+whole `make test` took 66 minutes (3,955 s) on 8 cores and `signoff run` cost 487 processor
+minutes, above the budget of 360 and the CI aim of 30 minutes; both stay open in
+`signoff/pending`. No corner, sample or row is left out to shorten it.
 
 Runs that CI cannot hold are committed under runs/: `make corners` (runs/corners), `make mc` (its
 first draw, 50 margins dies at sf and 50 at fs of the 100 and 100 of two draws, runs/mc: write
@@ -176,10 +179,11 @@ that failed is on the list of open items, `signoff/pending`, which CI prints.
 
 The whole macro is built as transistors, with the standby state of the architecture, and every
 locked row of the specification is met at every corner, with the drawn column extracted in every
-bench that holds it: the real-number model reads within 5.8 % of the extracted column, and the
+bench that holds it: the real-number model reads within 6.3 % of the extracted column, and the
 test-mode sequencer passes its bench, its reset test and its flow. Both configurations end in
-SIGNOFF PASS. The column passes DRC and LVS. The reference manual is the osamar datasheet.
+SIGNOFF PASS. The cell, the column and the 16 x 16 array pass DRC and LVS and the project's own
+LU.b and wide-line measurement. The reference manual is the osamar datasheet.
 What is not met or not built yet is listed, with its reason, in `signoff/pending`: the CI cost
-and aim, the second draw of `make mc`, the drawn 16 x 16 array and the project's own kit-rule
-script. The design review, the failures met on the way and the benches with their run times are
+and aim, the second draw of `make mc`, and the review findings on the estimated wordline loads,
+the leakage data states, the extraction's capacitance corner and the records. The design review, the failures met on the way and the benches with their run times are
 in the documents Design review, Design failures and Benches.

@@ -169,9 +169,9 @@ them. On the block alone each flags its one die-sized item.
 | cells, flip-flops | 312 cells and 49 flip-flops after synthesis |
 | run time | 127 s (flow and both timing runs) |
 
-The closing CI run of 7fc9eae constrained a hold of 0.5 ns. With the 0.6 ns that the timing bench
-then called for, `signoff sim signoff/osamar.toml flow` (2026-12-25) gave the same violations and
-slacks.
+The closing CI run of 7fc9eae constrained a hold of 0.5 ns. The 0.6 ns that the timing bench
+then called for gave the same violations and slacks, in `signoff sim signoff/osamar.toml flow`
+and in the closing CI run of 560e6fb.
 
 ## The model
 
@@ -228,19 +228,21 @@ error of 100 %, and when the model does not read either, err_pct is nan. Both fa
 
 | corner | transistors (ns) | model (ns) | err_pct | c_rbl (fF) | i_read (uA) | i_keeper (uA) | v_trip / VDD | t_sense (ns) | t_turn_on (ns) | t_rwl (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.502 | 0.476 | 5.0 | 16.39 | 44.85 | 2.88 | 0.522 | 0.213 | 0.040 | 0.836 |
-| ss | 0.933 | 0.888 | 4.8 | 16.45 | 24.03 | 2.68 | 0.490 | 0.388 | 0.076 | 1.218 |
-| ff | 0.343 | 0.323 | 5.8 | 16.41 | 65.00 | 2.92 | 0.563 | 0.148 | 0.022 | 0.649 |
-| sf | 0.725 | 0.686 | 5.4 | 16.46 | 27.88 | 3.06 | 0.533 | 0.301 | 0.050 | 0.986 |
-| fs | 0.620 | 0.589 | 4.9 | 16.40 | 34.27 | 1.80 | 0.487 | 0.259 | 0.051 | 1.099 |
+| tt | 0.509 | 0.479 | 5.7 | 16.58 | 44.85 | 2.88 | 0.522 | 0.213 | 0.040 | 0.836 |
+| ss | 0.946 | 0.895 | 5.3 | 16.64 | 24.03 | 2.68 | 0.490 | 0.390 | 0.076 | 1.218 |
+| ff | 0.347 | 0.325 | 6.3 | 16.60 | 65.00 | 2.92 | 0.563 | 0.148 | 0.022 | 0.649 |
+| sf | 0.734 | 0.690 | 6.0 | 16.64 | 27.88 | 3.06 | 0.533 | 0.302 | 0.050 | 0.986 |
+| fs | 0.628 | 0.593 | 5.5 | 16.59 | 34.27 | 1.80 | 0.487 | 0.259 | 0.051 | 1.099 |
 
-These are from the model bench in the closing CI run of 7fc9eae (2026-12-25), with the extracted
-column, and repeat the figures of its first runs with `signoff sim`. The model is fast by about
-5 % at every corner. At ss the transistor read takes
-0.516 ns from RWL 50 % to the trip, against 0.501 ns in the model, and 0.417 ns from the trip to
-Q, against a t_sense of 0.388 ns. Most of the difference is in the sense stage, where the
-inverter's Miller coupling and the keeper's late turn-off act on a free RBL in the read but not
-on the driven RBL of the t_sense deck. A run costs 65 to 85 s on one thread: 36 to 44 s for the
+These are from the model bench in the closing CI run of 560e6fb (2026-12-25), with the redrawn
+extracted column. On the column as first drawn (closing CI run of 7fc9eae) the errors were 4.8 to
+5.8 %. The model is fast by 5 to 6 % at every corner. In a first run at ss on the first column,
+the transistor read took 0.516 ns from RWL 50 % to the trip, against 0.501 ns in the model, and
+0.417 ns from the trip to Q, against a t_sense of 0.388 ns. Most of the difference is in the
+sense stage, where the inverter's Miller coupling and the keeper's late turn-off act on a free RBL
+in the read but not on the driven RBL of the t_sense deck.
+
+A run costs 65 to 85 s on one thread: 36 to 44 s for the
 transistor read, 17 s for the write bisection and about 15 s for the other block simulations.
 
 `make model` runs the self-checking testbench `model/osamar_model_tb.sv` on the die of
@@ -308,37 +310,36 @@ added, two other simulations on the machine (2026-12-24).
 
 ## Run times
 
-Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit 7fc9eae,
-2026-12-25, measured from its run folders by run-cost (eight runs sharing 8 cores, with two to ten
-ngspice runs of the timing bench on the same machine for most of it). `make test` took 78 minutes
-in all (4,652 s), and `signoff run signoff/bitcol.toml` under half a minute. The closing run of
-67165a7, on a machine with nothing else on it, gave 513 processor minutes (margins 264.6, func
-97.8, func_aged 97.9, wwl 32.0) and 66 minutes.
+Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit 560e6fb,
+2026-12-25, measured from its run folders by run-cost (eight runs sharing 8 cores, nothing else
+on the machine). `make test` took 66 minutes in all (3,955 s), and `signoff run
+signoff/bitcol.toml` under a minute. The closing run of 7fc9eae gave 584 processor minutes and 78
+minutes while it shared the machine with the timing bench, and that of 67165a7 513 minutes.
 
 | bench | runs in the whole run | mean minutes a run | processor minutes |
 |---|---|---|---|
-| margins | 60 | 4.6 | 278.3 |
-| func_aged | 5 | 23.0 | 115.1 |
-| func | 5 | 22.5 | 112.7 |
-| wwl | 40 | 1.0 | 40.2 |
-| ctrl | 5 | 2.2 | 11.0 |
-| start | 5 | 2.1 | 10.7 |
-| model | 5 | 1.4 | 7.2 |
-| access | 1 | 3.2 | 3.2 |
-| flow | 1 | 2.6 | 2.6 |
-| loop | 5 | 0.3 | 1.6 |
-| leak | 1 | 1.0 | 1.0 |
-| seq | 1 | 0.7 | 0.7 |
-| all of `signoff run signoff/osamar.toml` | 134 | | 584 |
+| margins | 60 | 3.9 | 236.4 |
+| func | 5 | 19.6 | 98.2 |
+| func_aged | 5 | 19.1 | 95.4 |
+| wwl | 40 | 0.6 | 25.8 |
+| ctrl | 5 | 2.0 | 9.9 |
+| start | 5 | 1.7 | 8.5 |
+| model | 5 | 1.2 | 5.9 |
+| access | 1 | 2.9 | 2.9 |
+| flow | 1 | 1.8 | 1.8 |
+| loop | 5 | 0.2 | 0.9 |
+| leak | 1 | 0.8 | 0.8 |
+| seq | 1 | 0.5 | 0.5 |
+| all of `signoff run signoff/osamar.toml` | 134 | | 487 |
 
-The three planted faults of signoff/osamar.toml took 177 s of the run. The model, seq and flow
-benches add about 11 processor minutes to the run of 67165a7.
+The three planted faults of signoff/osamar.toml took 201 s of the run. The model, seq and flow
+benches cost about 8 processor minutes.
 
 The budget is 360 processor minutes and the goal 200. The margins bench came down from 319
 minutes (closing CI run of 0782dc7) to 253 with the search start 40 mV above cell 0's level. The
 extracted column made func and func_aged about 1 minute a run slower, and the access bench's
-20 ps step doubled its time. A machine of 2 cores would need about 260 to 290 minutes for this
-run, beyond the 120 minutes at which CI stops.
+20 ps step doubled its time. A machine of 2 cores would need about 245 minutes for this run,
+beyond the 120 minutes at which CI stops.
 
 Three attempts on the margins bench are recorded. The search start 40 mV above cell 0's level
 was taken (319 to 253 minutes). A die reltol of 1e-3 moved c0 in 3 of 18 samples and was not

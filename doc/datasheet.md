@@ -64,8 +64,8 @@ every bitline, and the first access waits t_en after EN rises.
 | parameter | symbol | value | condition | source |
 |---|---|---|---|---|
 | clock period | t_cyc | 20 ns | 50 MHz | |
-| read access, RWL 50 % to Q 50 % | t_acc | 0.948 ns max | ss, 1.08 V, -40 C, slowest column | access bench, extracted column (closing CI run of 7fc9eae) |
-| clock to Q, CLK 50 % falling to Q 50 % | t_cq | 2.181 ns max | ss, 1.08 V, -40 C, slowest column | access bench, extracted column (the same run) |
+| read access, RWL 50 % to Q 50 % | t_acc | 0.961 ns max | ss, 1.08 V, -40 C, slowest column | access bench, extracted column (closing CI run of 560e6fb) |
+| clock to Q, CLK 50 % falling to Q 50 % | t_cq | 2.196 ns max | ss, 1.08 V, -40 C, slowest column | access bench, extracted column (the same run) |
 | input set-up to CLK falling | t_su | 1 ns min | A, WE, RE, BWE, D, TCODE | timing bench, schematic (runs/timing) |
 | input hold after CLK falling | t_h | 0.6 ns min | A, WE, RE, BWE, D, TCODE | timing bench, schematic (runs/timing) |
 | first access after EN rises | t_en | 1 us | | start and wwl benches |
@@ -144,7 +144,7 @@ at CLK falling and a write exactly t_code later would sit on the edge of the rul
 
 ## Results
 
-Every figure of this table is from the closing CI run of commit 7fc9eae: `.ci/run` on a clean
+Every figure of this table is from the closing CI run of commit 560e6fb: `.ci/run` on a clean
 clone with an empty HOME, 2026-12-25, ngspice 45 with the kit's models, which ended in SIGNOFF PASS
 for both configurations (signoff/osamar.toml and signoff/bitcol.toml). The netlist column says
 what was simulated: "extracted column" is the drawn column's extracted netlist (capacitance only)
@@ -157,12 +157,12 @@ real-number model. Margins are mean - 3 sigma of 12 dies with mismatch, and the 
 | VDD, temperature | | 1.20 V, 27 C | 1.08 V, -40 C | 1.32 V, 85 C | 1.08 V, -40 C | 1.08 V, 85 C | |
 | checkerboard and inverse, bits read right (func) | 768 | 768 | 768 | 768 | 768 | 768 | extracted column |
 | the same, aged +30 mV (func_aged) | 768 | 768 | 768 | 768 | 768 | 768 | extracted column |
-| fused code of the func trim | | 4 | 6 | 3 | 5 | 3 | extracted column |
-| read access, RWL 50 % to Q 50 % (ns) | at most 5, at ss | | 0.948 | | | | extracted column |
-| clock to Q, CLK 50 % falling to Q 50 % (ns) | | | 2.181 | | | | extracted column |
-| the same read in the model bench's transistor read (ns) | | 0.502 | 0.933 | 0.343 | 0.725 | 0.620 | extracted column |
-| the model's read (ns) | | 0.476 | 0.888 | 0.323 | 0.686 | 0.589 | model |
-| model error (%) | at most 10 | 5.0 | 4.8 | 5.8 | 5.4 | 4.9 | model against extracted column |
+| fused code of the func trim | | 4 | 5 | 3 | 5 | 3 | extracted column |
+| read access, RWL 50 % to Q 50 % (ns) | at most 5, at ss | | 0.961 | | | | extracted column |
+| clock to Q, CLK 50 % falling to Q 50 % (ns) | | | 2.196 | | | | extracted column |
+| the same read in the model bench's transistor read (ns) | | 0.509 | 0.946 | 0.347 | 0.734 | 0.628 | extracted column |
+| the model's read (ns) | | 0.479 | 0.895 | 0.325 | 0.690 | 0.593 | model |
+| model error (%) | at most 10 | 5.7 | 5.3 | 6.3 | 6.0 | 5.5 | model against extracted column |
 | aged half-select SNM (mV) | at least 30 | 217.8 | 232.7 | 172.7 | 230.0 | 177.1 | schematic |
 | the same at 1.08 V (stretch) (mV) | at least 60 | | 232.7 | | 230.0 | 177.1 | schematic |
 | fresh write margin (mV) | at least 30 | 168.3 | 88.9 | 279.4 | 86.6 | 166.4 | schematic |
@@ -171,10 +171,10 @@ real-number model. Margins are mean - 3 sigma of 12 dies with mismatch, and the 
 | standby leakage per bit, column with its write driver and sense stage (nA) | at most 1.2, at ff | | | 0.843 | | | extracted column |
 | the same (stretch) (nA) | at most 0.5 | | | 0.843, missed | | | extracted column |
 | the drawn column alone (signoff/bitcol.toml) (nA) | at most 1.2 | | | 0.863 | | | extracted column |
-| average power, writes and reads alternating (uW) | at most 250, at tt | 116.8 | 93.5 | 149.4 | 96.5 | 95.4 | extracted column |
+| average power, writes and reads alternating (uW) | at most 250, at tt | 122.5 | 97.0 | 156.1 | 101.2 | 99.9 | extracted column |
 | VWWL 1 us after EN rises, CLK parked low (mV) | at most 20 | 1.1 | 3.7 | 1.7 | 1.5 | 1.1 | extracted column |
 | first write and read after wake, data kept through standby (checks) | 11 | 11 | 11 | 11 | 11 | 11 | extracted column |
-| smallest control gap at the array's nodes (ps) | at least 150 | 287.5 | 188.2 | 330.7 | 173.9 | 452.6 | extracted column |
+| smallest control gap at the array's nodes (ps) | at least 150 | 291.0 | 192.0 | 332.6 | 177.9 | 455.1 | extracted column |
 
 The rows of the test-mode sequencer are judged once, with no corner: its bench around the model
 found no failure on the 13 dies of its cases (seq.failures = 0) and no output unknown after
@@ -194,20 +194,32 @@ Benches). Every margins die, 12 a corner, passed at its fused code, and no die w
 | standby leakage per bit, column with its write driver and sense stage | 0.843 nA | ff, 1.32 V, 85 C, worse data state | leak bench, extracted column |
 | standby current per bit of the slice (column, write driver and sense stage on one supply) | 1.72 nA | the same | leak bench, extracted column |
 | standby current of the whole macro | 24.8 nA a bit, 6.36 uA in all, of which 5.02 uA (19.6 nA a bit) is the IBIAS current | the same, IBIAS flowing | leak bench, extracted column |
-| average power at 50 MHz, writes and reads alternating | 116.8 uW | tt, 1.2 V, 27 C | func bench, extracted column |
+| average power at 50 MHz, writes and reads alternating | 122.5 uW | tt, 1.2 V, 27 C | func bench, extracted column |
 
 The bias current flows in standby unless the current source that feeds IBIAS is switched off; the
-macro does not stop it. All figures are from the closing CI run of 7fc9eae.
+macro does not stop it. All figures are from the closing CI run of 560e6fb.
 
 ## Area
 
 | item | value | source |
 |---|---|---|
-| bitcell, drawn | 4.16 x 2.62 um pitch (10.9 um2); 13.27 um2 bounding box with the straps | Magic layout, signoff/bitcol.toml (bitcell.area_um2) |
-| column of 16 cells, drawn | 218.16 um2 | signoff/bitcol.toml (bitcol.area_um2) |
-| array | not drawn yet | see What is not met |
+| bitcell pitch | 4.16 x 2.62 um, 10.90 um2 a bit | layout script |
+| bitcell, drawn alone | 13.46 um2 bounding box (the N-well and the bottom tie strip reach past the pitch) | signoff/bitcol.toml (bitcell.area_um2) |
+| column of 16 cells | 178.42 um2 | signoff/bitcol.toml (bitcol.area_um2) |
+| 16 x 16 array | 66.56 x 41.92 um at the pitch, 2816.7 um2 bounding box, 11.0 um2 a bit | signoff/bitcol.toml (bitarray.area_um2) |
+
+The array holds 16 columns at the cell's pitch, columns 0 to 8 stepped and every other column
+from 9 mirrored, on shared straps, tie strips, rails and Metal3 wordlines. It passes the kit's
+DRC deck and LVS, and the project's own LU.b and wide-line measurement finds no violation (every
+N+ point within 1.86 um of a contacted substrate tie). In the extracted column the storage nodes
+of row 7 carry 1.018 fF (Q) and 0.994 fF (QB without its read branch) of wiring. These figures
+are from the closing CI run of 560e6fb.
+
+![one bitcell](bitcell.png)
 
 ![the drawn column](bitcol.png)
+
+![the 16 x 16 array](bitarray.png)
 
 ## Curves
 
@@ -239,7 +251,7 @@ at ss, code 7.
 ![read of row 15](read_wave.png)
 
 The read of row 15 at ss in the access bench, on its slowest column (extracted column,
-`runs/curves/run.tcl access` on 7fc9eae).
+`runs/curves/run.tcl access` on 560e6fb).
 
 ![loop gain and phase](loop_bode.png)
 
@@ -255,15 +267,14 @@ mean - 3 sigma of each (schematic with mismatch, runs/mc, draw 1).
 
 - The standby leakage stretch of 0.5 nA a bit is missed: 0.843 nA at ff on the extracted column.
   The required limit of 1.2 nA is met.
-- `signoff run` costs more than the budget of 360 processor minutes: 584 processor minutes in
-  the closing CI run of 7fc9eae. Three recorded attempts did not bring it within the budget
+- `signoff run` costs more than the budget of 360 processor minutes: 487 processor minutes in
+  the closing CI run of 560e6fb. Three recorded attempts did not bring it within the budget
   (signoff/pending, row ci_cost).
-- The specification's CI aim of 30 minutes is not met: the closing CI run took 78 minutes on 8
+- The specification's CI aim of 30 minutes is not met: the closing CI run took 66 minutes on 8
   cores (signoff/pending, row ci_aim).
 - `make mc` has run its first draw only, 50 dies at sf and 50 at fs of the 100 and 100 of two
   draws, on the schematic's row loads (signoff/pending, row make_mc).
-- The 16 x 16 bitcell array is not drawn; `make layout` draws the bitcell and one column, which
-  passes DRC and LVS (signoff/pending, row array).
-- The project's own script for LU.b and the wide-line spacing rules is not written; the kit's deck
-  runs them on the drawn column inside signoff's drc, but checks LU.b more loosely than the
-  specification states it (signoff/pending, row kit_rules).
+- The findings of the review of the drawn column that concern the estimated wordline loads,
+  the leakage data states, the extraction's capacitance corner and some records are not repaired
+  yet (signoff/pending, row review_open). The wwl, margins and start benches still carry the
+  wordline wire of a 2 um cell, which understates the VWWL error.

@@ -9,12 +9,14 @@ read waveform and the Bode plot stay in build/curves, and only the tables are co
 | snm_wwl_CORNER.txt | `run.tcl sweep CORNER` on 2dce4af with run.tcl not yet committed (committed unchanged in 47629f6), 2026-12-25 | schematic, nominal cell 0 of the margins bench | doc/snm_wwl.png |
 | wwl_levels.txt | `run.tcl wwl tt ss ff sf fs` on 2dce4af, the same | schematic, nominal (`--samples 0`) | doc/vwwl_code.png |
 | loop.txt | `run.tcl loop tt ss ff sf fs` on 2dce4af, the same | schematic, nominal | doc/loop_bode.png (fs) |
-| access.txt | `run.tcl access` on 7fc9eae, 2026-12-25 | extracted column, transistors | doc/read_wave.png |
+| access.txt | `run.tcl access` on 560e6fb (the redrawn column), 2026-12-25 | extracted column, transistors | doc/read_wave.png |
 | (build only) | `run.tcl die fs 34` on 2dce4af, the same | schematic, mismatch of die 34 of make mc | doc/butterfly.png |
 | runs/mc/result.txt | `make mc`, draw 1 (runs/mc) | schematic, mismatch | doc/mc_margins.png |
 
-No block, bench or configuration that these runs use changed between 2dce4af and 7fc9eae
-(`git diff 2dce4af 7fc9eae` adds files and changes only new Makefile targets, .ci/run, the new
+No block, bench or configuration that the sweep, wwl, loop and die runs use changed between
+2dce4af and 560e6fb, since none of them holds the drawn column (`git diff 2dce4af 560e6fb` adds
+files and, besides documents and runs, changes the layout script, the plotting scripts, the
+Makefile's targets, .ci/run, the kit set-up's start-up file, signoff/bitcol.toml, the new
 benches of signoff/osamar.toml and signoff/pending).
 
 ## What they show
@@ -30,5 +32,5 @@ aged HS-SNM, 156.8 mV at its fused code 3.
 The settled VWWL of the wwl bench lies within 5 mV of (0.72 + 0.03 code) VDD at every code and
 corner (largest -4.73 mV at ss, code 7). The loop bench's smallest phase margin is 74.8 deg, at
 fs, code 0, idle. The access run repeats the access bench at ss and writes the waves of its
-slowest column: RWL 50 % to Q 50 % 0.948 ns, CLK 50 % falling to Q 50 % 2.181 ns, as in the
+slowest column: RWL 50 % to Q 50 % 0.961 ns, CLK 50 % falling to Q 50 % 2.196 ns, as in the
 bench.
