@@ -12,13 +12,6 @@ set dir [osamar::workdir model]
 set read_code 7
 set half [expr {$vdd / 2}]
 
-proc write_file {path text} {
-    set file [open $path w]
-    puts $file $text
-    close $file
-    return $path
-}
-
 proc deck_start {title} {
     global includes temp
     return "* model: $title\n[osamar::header]\n$includes\n.temp $temp\n"
@@ -40,10 +33,7 @@ set deck [deck_start "level generator at every code"]
 append deck "vsup vdd 0 $vdd\nven en 0 $vdd\nib vdd ibias 5u\nrb vdd ibias 50meg\n"
 append deck "vtc0 tc0 0 0\nvtc1 tc1 0 0\nvtc2 tc2 0 0\n"
 append deck "xgen en ibias tc0 tc1 tc2 vwwl_gen vwwl vdd 0 wwlgen\n"
-append deck "rrail1 vwwl_gen vwwl_rail1 1.03\nxcw_rail1 vwwl_rail1 0 cparasitic c=2f\n"
-append deck "rrail2 vwwl_rail1 vwwl_rail2 1.03\nxcw_rail2 vwwl_rail2 0 cparasitic c=2f\n"
-append deck "rrail3 vwwl_rail2 vwwl_rail3 1.03\nxcw_rail3 vwwl_rail3 0 cparasitic c=2f\n"
-append deck "rrail4 vwwl_rail3 vwwl 1.03\nxcw_rail4 vwwl 0 cparasitic c=2f\n"
+append deck [osamar::vwwl_rail vwwl_gen vwwl]
 set wwl [lmap row [osamar::indices 16] {string cat wwl$row}]
 set rwl [lmap row [osamar::indices 16] {string cat rwl$row}]
 append deck "xrow 0 0 0 0 0 0 vwwl [join $wwl] [join $rwl] vdd 0 rowdec\n"
@@ -55,7 +45,7 @@ foreach code [osamar::indices 8] {
     append deck "op\nlet ratio = v(vwwl) / v(vdd)\necho vwwl_ratio_$code = \$&ratio\n"
 }
 append deck ".endc\n.end\n"
-set values [osamar::values [osamar::ngspice [write_file [file join $dir levels.sp] $deck]]]
+set values [osamar::values [osamar::ngspice [osamar::write_text [file join $dir levels.sp] $deck]]]
 set levels [lmap code [osamar::indices 8] {osamar::need $values vwwl_ratio_$code}]
 
 # lowest writing level of row 15
@@ -79,7 +69,7 @@ foreach row [osamar::indices 16] {
     lappend ic "v(xcola.q$row)=$a v(xcola.qb$row)=[expr {$vdd - $a}]" "v(xcolb.q$row)=$vdd v(xcolb.qb$row)=0"
 }
 append deck ".ic [join $ic "\n+ "]\n.save v(xcola.q15) v(xcolb.q15)\n.end\n"
-set session [osamar::session [write_file [file join $dir write.sp] $deck]]
+set session [osamar::session [osamar::write_text [file join $dir write.sp] $deck]]
 
 proc pulse_writes {level_1 level_0} {
     global session vdd
@@ -133,7 +123,7 @@ set sweep "dc vrbl $vdd 0 -0.001\nwrdata %s v(force) i(vcolumn) i(vsense) v(xsa.
 set analyses "set wr_singlescale\nset wr_vecnames\n[format $sweep [file join $dir read_on.txt]]"
 append analyses "alter vrwl dc=0\n[format $sweep [file join $dir read_off.txt]]"
 append analyses "dc vrwl 0 $vdd 0.005\nwrdata [file join $dir gate.txt] v(rwl15) i(vcolumn)\n"
-osamar::ngspice [write_file [file join $dir rbl_dc.sp] [rbl_deck "read bitline, DC" $analyses]]
+osamar::ngspice [osamar::write_text [file join $dir rbl_dc.sp] [rbl_deck "read bitline, DC" $analyses]]
 
 set on [osamar::read_table [file join $dir read_on.txt]]
 set off [osamar::read_table [file join $dir read_off.txt]]
@@ -162,7 +152,7 @@ file delete $caps
 set analyses "foreach bias $biases\n  alter vrbl dc=\$bias\n  ac lin 1 10meg 10meg\n"
 append analyses "  let c_column = imag(i(vcolumn)) / (2 * pi * 1e7)\n  let c_sense = imag(i(vsense)) / (2 * pi * 1e7)\n"
 append analyses "  echo \$bias \$&c_column \$&c_sense >> $caps\nend\n"
-osamar::ngspice [write_file [file join $dir rbl_ac.sp] [rbl_deck "read bitline, AC" $analyses]]
+osamar::ngspice [osamar::write_text [file join $dir rbl_ac.sp] [rbl_deck "read bitline, AC" $analyses]]
 
 set bias_points {}
 set column_caps {}
@@ -199,7 +189,7 @@ if {$i_read > $i_keeper} {
     append deck ".control\ntran 1p [format %.6gn [expr {3 + 2 * $fall}]] 0 5p\n"
     append deck "meas tran t_trip when v(rbl)=$v_trip fall=1\nmeas tran t_q when v(q)=$half fall=1\n"
     append deck "let t_sense = t_q - t_trip\necho t_sense = \$&t_sense\n.endc\n.end\n"
-    set values [osamar::values [osamar::ngspice [write_file [file join $dir sense.sp] $deck]]]
+    set values [osamar::values [osamar::ngspice [osamar::write_text [file join $dir sense.sp] $deck]]]
     set t_sense [osamar::need $values t_sense]
 }
 
@@ -225,10 +215,7 @@ set latched [lmap bit [osamar::indices 16] {string cat dl$bit}]
 append deck "xctrl clk en a0 a1 a2 a3 we re bwe0 bwe1 [join $data] tc0 tc1 tc2 al0 al1 al2 al3 [join $latched]"
 append deck " tl0 tl1 tl2 pchb wwe rwe wen0 wen1 qle rbldn vdd 0 ctrl\n"
 append deck "xgen en ibias tl0 tl1 tl2 vwwl_gen vwwl vdd 0 wwlgen\n"
-append deck "rrail1 vwwl_gen vwwl_rail1 1.03\nxcw_rail1 vwwl_rail1 0 cparasitic c=2f\n"
-append deck "rrail2 vwwl_rail1 vwwl_rail2 1.03\nxcw_rail2 vwwl_rail2 0 cparasitic c=2f\n"
-append deck "rrail3 vwwl_rail2 vwwl_rail3 1.03\nxcw_rail3 vwwl_rail3 0 cparasitic c=2f\n"
-append deck "rrail4 vwwl_rail3 vwwl 1.03\nxcw_rail4 vwwl 0 cparasitic c=2f\n"
+append deck [osamar::vwwl_rail vwwl_gen vwwl]
 append deck "xrow al0 al1 al2 al3 wwe rwe vwwl [join $wwl] [join $rwl] vdd 0 rowdec\n"
 append deck "xcol [join $wwl] [join $rwl] wbl wblb rbl vdd 0 bitcol\n"
 append deck "xwd pchb wen0 dl0 wbl wblb vdd 0 wdrv\nxsa pchb qle rbldn rbl q vdd 0 sense\n$q_load$other_columns"
@@ -241,7 +228,7 @@ append deck "meas tran q15_written find v(xcol.q15) at=29n\nmeas tran q_end find
 append deck "meas tran t_clk when v(clk)=$half fall=1 from=20n\nmeas tran t_rwl when v(rwl15)=$half rise=1 from=20n\n"
 append deck "if q_end lt $half\n  meas tran t_q when v(q)=$half fall=1 from=20n\nend\n"
 append deck ".endc\n.end\n"
-set values [osamar::values [osamar::ngspice [write_file [file join $dir read.sp] $deck]]]
+set values [osamar::values [osamar::ngspice [osamar::write_text [file join $dir read.sp] $deck]]]
 if {[osamar::need $values q15_written] > 0.2 * $vdd} {
     error "row 15 was not written to 0 before its read"
 }
@@ -263,12 +250,12 @@ set scalars [dict create c_rbl $c_rbl i_read $i_read i_keeper $i_keeper v_trip_r
                  t_rwl $t_rwl t_turn_on $t_turn_on t_sense $t_sense]
 set ratios [dict create vwwl_ratio [concat {*}[lmap code [osamar::indices 8] {list $code [lindex $levels $code]}]] \
                 write_ratio_cold [list * [dict get $write_ratios cold]] write_ratio_hot [list * [dict get $write_ratios hot]]]
-set params [write_file [file join $dir model.txt] [osamar::parameter_text $scalars $ratios]]
+set params [osamar::write_text [file join $dir model.txt] [osamar::parameter_text $scalars $ratios]]
 set model_dir [file join $osamar::root model]
 set binary [file join $dir read.vvp]
 exec iverilog -g2012 -o $binary [file join $model_dir osamar_model.sv] [file join $model_dir osamar_model_read.sv] 2>@1
 set output [exec vvp -n $binary +params=$params +vdd=$vdd +temp=$temp +code=$read_code 2>@1]
-write_file [file join $dir icarus.log] $output
+osamar::write_text [file join $dir icarus.log] $output
 set model_values [osamar::values $output]
 if {[osamar::need $model_values read_valid]} {
     if {[osamar::need $model_values q_read] != 0} {

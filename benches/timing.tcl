@@ -136,12 +136,7 @@ proc deck {run offsets vdd temp step_limit} {
     append text "xctrl clk en a0 a1 a2 a3 we re bwe0 bwe1 [join $data] tc0 tc1 tc2 al0 al1 al2 al3 [join $latched]\n"
     append text "+ tl0 tl1 tl2 pchb wwe rwe wen0 wen1 qle rbldn vdd 0 ctrl\n"
     append text "xgen en ibias tl0 tl1 tl2 vwwl_gen vwwl vdd 0 wwlgen\n"
-    set previous vwwl_gen
-    foreach section {1 2 3 4} {
-        set node [expr {$section < 4 ? "vwwl_rail$section" : "vwwl"}]
-        append text "rrail$section $previous $node 1.03\nxcrail$section $node 0 cparasitic c=2f\n"
-        set previous $node
-    }
+    append text [osamar::vwwl_rail vwwl_gen vwwl]
     set write_lines [lmap row [osamar::indices 16] {string cat wwl$row}]
     set read_lines [lmap row [osamar::indices 16] {string cat rwl$row}]
     append text "xrow al0 al1 al2 al3 wwe rwe vwwl [join $write_lines] [join $read_lines] vdd 0 rowdec\n"
@@ -209,10 +204,7 @@ proc run_decks {decks jobs} {
         set file [open [file rootname $deck].log w]
         puts -nonewline $file $text
         close $file
-        set bad [regexp -all -inline -line -nocase {^.*(error|timestep too small|aborted|no such vector|failed!).*$} $text]
-        if {$deck_status($deck) ne "" || [llength $bad]} {
-            error "ngspice failed on $deck: [lindex [concat $bad [list $deck_status($deck)]] 0]"
-        }
+        osamar::check_run $deck $text $deck_status($deck)
         dict set texts $deck $text
     }
     return $texts

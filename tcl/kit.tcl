@@ -82,6 +82,40 @@ proc osamar::workdir {name} {
     return $dir
 }
 
+proc osamar::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# written aside and renamed, ending in a newline; returns the path
+proc osamar::write_text {path text} {
+    if {[string index $text end] ne "\n"} {
+        append text \n
+    }
+    set file [open $path.tmp w]
+    puts -nonewline $file $text
+    close $file
+    file rename -force $path.tmp $path
+    return $path
+}
+
+# VWWL's rail from the level generator to the rows, in four sections of its wire
+proc osamar::vwwl_rail {from to} {
+    set text ""
+    set previous $from
+    foreach section {1 2 3 4} {
+        set node [expr {$section < 4 ? "vwwl_rail$section" : $to}]
+        append text "rrail$section $previous $node 1.03\nxcw_rail$section $node 0 cparasitic c=2f\n"
+        set previous $node
+    }
+    return $text
+}
+
 # ngspice's start-up file, which signoff provides in its own runs
 proc osamar::spiceinit {} {
     variable root
@@ -111,11 +145,16 @@ proc osamar::ngspice {deck} {
     set status [catch {exec ngspice -b $deck > $log 2>@1} message]
     set text [read [set file [open $log]]]
     close $file
-    set bad [regexp -all -inline -line -nocase {^.*(error|timestep too small|aborted|no such vector|failed!).*$} $text]
-    if {$status || [llength $bad]} {
-        error "ngspice failed on $deck: [lindex [concat $bad [list $message]] 0]"
-    }
+    check_run $deck $text [expr {$status ? $message : ""}]
     return $text
+}
+
+# any error line voids a run, as does a failed exit (failure, its message)
+proc osamar::check_run {deck text failure} {
+    set bad [regexp -all -inline -line -nocase {^.*(error|timestep too small|aborted|no such vector|failed!).*$} $text]
+    if {$failure ne "" || [llength $bad]} {
+        error "ngspice failed on $deck: [lindex [concat $bad [list $failure]] 0]"
+    }
 }
 
 # name = value lines of a log, as a dict; a name printed twice keeps its last value

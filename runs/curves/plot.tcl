@@ -14,27 +14,11 @@ file mkdir $plots
 set figures {snm_wwl butterfly vwwl_code read_wave loop_bode mc_margins}
 set terminal "set terminal pngcairo size 800,500 font 'Sans,11' linewidth 1.5"
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path: run runs/curves/run.tcl first"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc write_file {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
-
 # rows of a result table under its line of column names, as dicts; # lines are comments
 proc read_table {path} {
     set names {}
     set rows {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [osamar::read_text $path] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
             continue
         }
@@ -68,7 +52,7 @@ proc gnuplot {name script} {
     global plots root terminal
     set output [file join $root doc $name.png]
     set path [file join $plots $name.gp]
-    write_file $path "$terminal\nset output '$output'\n$script\nunset output\n"
+    osamar::write_text $path "$terminal\nset output '$output'\n$script\nunset output\n"
     exec gnuplot $path 2>@1
     puts "wrote doc/$name.png"
 }
@@ -88,7 +72,7 @@ proc snm_wwl {} {
             append data "[number [dict get $row wwl_vdd] wwl_vdd] [number [dict get $row hs_snm_aged_mv] hs_snm]\
                 [number [dict get $row wm_fresh_mv] wm]\n"
         }
-        write_file [file join $plots snm_wwl_$corner.dat] $data
+        osamar::write_text [file join $plots snm_wwl_$corner.dat] $data
         set code [dict get $fused $corner]
         set level [format %.2f [expr {0.72 + 0.03 * $code}]]
         set at_code [lsearch -inline -index 1 -exact $rows $level]
@@ -147,7 +131,7 @@ proc lobe_square {forced read stored} {
 proc butterfly {} {
     global build plots
     set dir [file join $build die_fs_34 margins]
-    set values [osamar::values [read_file [file join $build die_fs_34 margins.log]]]
+    set values [osamar::values [osamar::read_text [file join $build die_fs_34 margins.log]]]
     set script "set multiplot layout 1,2 title 'Worst die of make mc: fs 85 C 1.08 V, seed 34, fused code 3, cell 0 aged (schematic, mismatch)'\n"
     foreach stored {1 0} {
         set forced [file join $dir butterfly_fused_${stored}_q.txt]
@@ -197,7 +181,7 @@ proc vwwl_code {} {
             error "wwl_levels.txt has no rows at $corner"
         }
         set path [file join $plots vwwl_$corner.dat]
-        write_file $path $data
+        osamar::write_text $path $data
         set color [dict get $colors $corner]
         lappend plot "'$path' using 1:2 with points pt 7 ps 1 lc rgb '$color' title '$corner, $vdd V'" \
             "'$path' using 1:3 with lines lc rgb '$color' dt 2 notitle"
@@ -219,7 +203,7 @@ proc vwwl_code {} {
 # the read of row 15 in the access bench at ss, extracted column
 proc read_wave {} {
     global build results
-    set figures [osamar::values [read_file [file join $results access.txt]]]
+    set figures [osamar::values [osamar::read_text [file join $results access.txt]]]
     set column [osamar::need $figures slowest_column]
     set columns [osamar::read_columns [file join $build access_wave.txt]]
     foreach name [list v(clk) v(xdut.rwl15) v(xdut.rbl$column) v(q$column)] {
@@ -285,7 +269,7 @@ proc mc_margins {} {
     global root plots
     set path [file join $root runs mc result.txt]
     set dies [dict create]
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [osamar::read_text $path] \n] {
         if {[regexp {^(sf|fs)\s+(\d+)\s+\d+\s+\d+\s+-?\d+\s+\d\s+([-0-9.]+)\s+([-0-9.]+)\s*$} $line - corner seed wm snm]} {
             dict lappend dies $corner [list [number $wm wm] [number $snm snm]]
         }
@@ -306,7 +290,7 @@ proc mc_margins {} {
                 append data "[incr rank] $value\n"
             }
             set file [file join $plots mc_${corner}_$index.dat]
-            write_file $file $data
+            osamar::write_text $file $data
             set low [dict get $spread low]
             append script "set arrow from graph 0, first $low to graph 1, first $low nohead lc rgb '$color' dt 2\n"
             lappend plot "'$file' using 1:2 with points pt 7 ps 0.7 lc rgb '$color'\

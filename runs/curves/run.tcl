@@ -13,20 +13,6 @@ set build [file join $root build curves]
 set results [file join $root runs curves]
 set config [file join $root signoff osamar.toml]
 
-proc read_file {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc write_file {path text} {
-    set file [open $path.tmp w]
-    puts -nonewline $file $text
-    close $file
-    file rename -force $path.tmp $path
-}
-
 proc commit {} {
     global root
     set hash [exec git -C $root rev-parse --short HEAD]
@@ -60,7 +46,7 @@ proc margins_bench {name corner_name seed} {
     set corner [dict get $osamar::corners $corner_name]
     set dir [file join $build $name]
     file mkdir $dir
-    write_file [file join $dir header.sp] [signoff_header $corner $seed]
+    osamar::write_text [file join $dir header.sp] [signoff_header $corner $seed]
     dict with corner {}
     array set ::env [list SIGNOFF_HEADER [file join $dir header.sp] SIGNOFF_DIR $dir SIGNOFF_CORNER $corner_name \
                          SIGNOFF_PROCESS $process SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp SIGNOFF_SEED $seed]
@@ -71,7 +57,7 @@ proc margins_bench {name corner_name seed} {
         error "margins bench at $corner_name failed: $message (see $log)"
     }
     puts "margins bench at $corner_name took [expr {[clock seconds] - $start}] s"
-    return [osamar::values [read_file $log]]
+    return [osamar::values [osamar::read_text $log]]
 }
 
 proc die {corner seed} {
@@ -127,7 +113,7 @@ proc sweep {corner_name} {
         append text [format "%-9.2f %-8.1f %-12.2f %-12.2f %-14.2f %.2f\n" [expr {$level / $vdd}] [expr {$level * 1e3}] \
                          [expr {$one * 1e3}] [expr {$zero * 1e3}] [expr {min($one, $zero) * 1e3}] [expr {($level - $lowest) * 1e3}]]
     }
-    write_file [file join $results snm_wwl_$corner_name.txt] $text
+    osamar::write_text [file join $results snm_wwl_$corner_name.txt] $text
     puts -nonewline $text
 }
 
@@ -204,7 +190,7 @@ proc wwl {corners} {
                              [expr {$ideal * 1e3}] [expr {($level - $ideal) * 1e3}]]
         }
     }
-    write_file [file join $results wwl_levels.txt] $text
+    osamar::write_text [file join $results wwl_levels.txt] $text
     puts -nonewline $text
 }
 
@@ -214,21 +200,21 @@ proc access {} {
     set out [file join $build access]
     signoff_sim access ss $out
     set dir [dict get [run_folders $out access] ss]
-    set values [osamar::values [read_file [file join $dir run.log]]]
+    set values [osamar::values [osamar::read_text [file join $dir run.log]]]
     set slowest 0
     foreach column [osamar::indices 16] {
         if {[osamar::need $values t_q$column] > [osamar::need $values t_q$slowest]} {
             set slowest $column
         }
     }
-    set deck [read_file [file join $dir run.sp]]
+    set deck [osamar::read_text [file join $dir run.sp]]
     set waves "v(clk) v(xdut.rwl15) v(xdut.rbl$slowest) v(q$slowest)"
     set control ".save v(xdut.rbl$slowest)\n.control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append control "wrdata [file join $build access_wave.txt] $waves\n.endc\n.end"
     if {![regsub {\n\.end\s*$} $deck "\n$control" deck]} {
         error "no .end line in [file join $dir run.sp]"
     }
-    write_file [file join $dir wave.sp] $deck
+    osamar::write_text [file join $dir wave.sp] $deck
     set ::env(SPICE_USERINIT_DIR) [file join $out spice]
     set ::env(PDK) ihp-sg13g2
     set again [osamar::values [osamar::ngspice [file join $dir wave.sp]]]
@@ -243,7 +229,7 @@ proc access {} {
         append text "$name = [osamar::need $values $name]\n"
     }
     append text "t_q = [osamar::need $values t_q$slowest]\n"
-    write_file [file join $results access.txt] $text
+    osamar::write_text [file join $results access.txt] $text
     puts -nonewline $text
 }
 
@@ -265,7 +251,7 @@ proc loop {corners} {
                              [expr {[dict get $result ugf] * 1e-6}] [dict get $result dc_gain_db]]
         }
     }
-    write_file [file join $results loop.txt] $text
+    osamar::write_text [file join $results loop.txt] $text
     puts -nonewline $text
 }
 
