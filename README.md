@@ -111,7 +111,8 @@ signoff/osamar.toml the Miller capacitor returned to VSS (loop phase margin), th
 drawn with W and L swapped (model error) and the hammer writing both bytes (sequencer bench). The
 whole `make test` took 66 minutes (3,955 s) on 8 cores and `signoff run` cost 487 processor
 minutes, above the budget of 360 and the CI aim of 30 minutes; both stay open in
-`signoff/pending`. No corner, sample or row is left out to shorten it.
+`signoff/pending`. The closing run of a597c67, after a clean-up of the bench helpers, gave the
+same figures in 70 minutes (4,214 s) and 525 processor minutes. No corner, sample or row is left out to shorten it.
 
 Runs that CI cannot hold are committed under runs/: `make corners` (runs/corners), `make mc` (its
 first draw, 50 margins dies at sf and 50 at fs of the 100 and 100 of two draws, runs/mc: write

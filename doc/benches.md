@@ -314,7 +314,9 @@ Processor minutes of each bench in the run of `.ci/run` on a clean clone of comm
 2026-12-25, measured from its run folders by run-cost (eight runs sharing 8 cores, nothing else
 on the machine). `make test` took 66 minutes in all (3,955 s), and `signoff run
 signoff/bitcol.toml` under a minute. The closing run of 7fc9eae gave 584 processor minutes and 78
-minutes while it shared the machine with the timing bench, and that of 67165a7 513 minutes.
+minutes while it shared the machine with the timing bench, and that of 67165a7 513 minutes. The
+closing run of a597c67 gave the same figures at 525 processor minutes (margins 264.5, func
+101.9, func_aged 105.0, wwl 25.8) and 70 minutes, so the cost moves by about 8 % from run to run.
 
 | bench | runs in the whole run | mean minutes a run | processor minutes |
 |---|---|---|---|

@@ -268,10 +268,10 @@ mean - 3 sigma of each (schematic with mismatch, runs/mc, draw 1).
 - The standby leakage stretch of 0.5 nA a bit is missed: 0.843 nA at ff on the extracted column.
   The required limit of 1.2 nA is met.
 - `signoff run` costs more than the budget of 360 processor minutes: 487 processor minutes in
-  the closing CI run of 560e6fb. Three recorded attempts did not bring it within the budget
+  the closing CI run of 560e6fb and 525 in that of a597c67, which gave the same figures. Three recorded attempts did not bring it within the budget
   (signoff/pending, row ci_cost).
-- The specification's CI aim of 30 minutes is not met: the closing CI run took 66 minutes on 8
-  cores (signoff/pending, row ci_aim).
+- The specification's CI aim of 30 minutes is not met: the closing CI runs took 66 and 70 minutes
+  on 8 cores (signoff/pending, row ci_aim).
 - `make mc` has run its first draw only, 50 dies at sf and 50 at fs of the 100 and 100 of two
   draws, on the schematic's row loads (signoff/pending, row make_mc).
 - The findings of the review of the drawn column that concern the estimated wordline loads,
