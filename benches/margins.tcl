@@ -1,5 +1,5 @@
 set here [file dirname [info script]]
-foreach name {kit trim snm sequence margins} {
+foreach name {kit trim snm sequence margins loads} {
     source [file join $here .. tcl $name.tcl]
 }
 
@@ -9,6 +9,15 @@ set temp [dict get $condition temp]
 set netlists [osamar::netlists {bitcell wdrv wwldrv}]
 set includes [join [lmap file $netlists {string cat ".include \"$file\""}] \n]
 set dir [osamar::workdir margins]
+
+# row and bitline wire of the drawn column, with 3 fF for the drains of a column's 15 other
+# access devices on each bitline (0.2 fF each at mid-rail, tt)
+set loads [osamar::run_loads]
+set wordline_c [format %.2ff [expr {16 * [dict get $loads wwl_ff]}]]
+set bitline_c [format %.2ff [expr {[dict get $loads wbl_ff] + 3}]]
+set bitline_bar_c [format %.2ff [expr {[dict get $loads wblb_ff] + 3}]]
+puts [format "wwl_wire_ff = %.3f" [dict get $loads wwl_ff]]
+puts [format "wbl_load_ff = %.2f" [expr {[dict get $loads wbl_ff] + 3}]]
 set trim_vdd 1.08
 set trim_temps {cold -40 hot 85}
 
@@ -143,11 +152,8 @@ append deck "vpchb pchb_s 0 [osamar::pwl 0 $precharge]\n"
 append deck "vda da_s 0 [osamar::pwl {{vsup}} [list $data_change 0]]\nvdb db_s 0 [osamar::pwl 0 [list $data_change {{vsup}}]]\n"
 for {set row 0} {$row < 16} {incr row} {
     append deck "rwwe$row wwe_s wwe$row 500\nrpl$row sel_s pl$row 500\nrph$row sel_s ph$row 500\n"
-    append deck "xr$row wwe$row pl$row ph$row vwwl wwl$row vdd 0 wwldrv\nxwl$row wwl$row 0 cparasitic c=6.4f\n"
+    append deck "xr$row wwe$row pl$row ph$row vwwl wwl$row vdd 0 wwldrv\nxwl$row wwl$row 0 cparasitic c=$wordline_c\n"
 }
-# Each bitline carries 8 fF of Metal2 (16 pitches of 2.5 um at 0.2 fF/um, as in bitcol) and
-# 3 fF for the drains of the column's 15 other access devices (0.2 fF each at mid-rail, tt).
-# Each WWL carries 6.4 fF of wire (16 cells of 2 um).
 set pattern {}
 set ic {}
 for {set cell 0} {$cell < 256} {incr cell} {
@@ -157,7 +163,7 @@ for {set cell 0} {$cell < 256} {incr cell} {
     append deck "xc$cell wwl$row 0 wbl$cell wblb$cell vdd q$cell qb$cell vdd 0 bitcell\n"
     append deck "xw$cell pchb$cell wen$cell d$cell wbl$cell wblb$cell vdd 0 wdrv\n"
     append deck "rp$cell pchb_s pchb$cell 500\nre$cell wen_s wen$cell 500\nrd$cell d[expr {$bit ? "a" : "b"}]_s d$cell 500\n"
-    append deck "xl$cell wbl$cell 0 cparasitic c=11f\nxlb$cell wblb$cell 0 cparasitic c=11f\n"
+    append deck "xl$cell wbl$cell 0 cparasitic c=$bitline_c\nxlb$cell wblb$cell 0 cparasitic c=$bitline_bar_c\n"
     lappend ic "v(q$cell)=[expr {(1 - $bit) * $trim_vdd}] v(qb$cell)=[expr {$bit * $trim_vdd}]"
 }
 set inverse [lmap bit $pattern {expr {1 - $bit}}]
@@ -203,9 +209,9 @@ append deck "vlevel1 lvl1 0 dc {vsup}\nvlevel0 lvl0 0 dc {vsup}\n"
 append deck "bwwl vwwl 0 v=v(full)*v(vdd)+v(one)*v(lvl1)+v(zero)*v(lvl0)\n"
 append deck "vsel sel_s 0 {vsup}\nrpl sel_s pl 500\nrph sel_s ph 500\nrwwe wwe_s wwe 500\n"
 append deck "rp pchb_s pchb 500\nre wen_s wen 500\nrd d_s d 500\n"
-append deck "xr0 wwe pl ph vwwl wwl vdd 0 wwldrv_copy\nxwl wwl 0 cparasitic c=6.4f\n"
+append deck "xr0 wwe pl ph vwwl wwl vdd 0 wwldrv_copy\nxwl wwl 0 cparasitic c=$wordline_c\n"
 append deck "xc0 wwl 0 wbl wblb vdd q qb vdd 0 bitcell_copy\nxw0 pchb wen d wbl wblb vdd 0 wdrv_copy\n"
-append deck "xl wbl 0 cparasitic c=11f\nxlb wblb 0 cparasitic c=11f\n"
+append deck "xl wbl 0 cparasitic c=$bitline_c\nxlb wblb 0 cparasitic c=$bitline_bar_c\n"
 set ic [list "v(q)=0" "v(qb)={vsup}"]
 for {set load 1} {$load < 16} {incr load} {
     append deck "xk$load wwl 0 vdd vdd vdd k$load kb$load vdd 0 bitcell_copy\n"

@@ -90,39 +90,40 @@ xcq0 q0 vss cparasitic C=5f
 + v(xcol.q12)=0 v(xcol.qb12)={vdd} v(xcol.q13)=0 v(xcol.qb13)={vdd} v(xcol.q14)=0 v(xcol.qb14)={vdd} v(xcol.q15)=0 v(xcol.qb15)={vdd}
 + v(xsa.qs)=0
 
-* the other 15 columns' rows, write drivers, sense stages and wires
-xcw0 wwl0 vss cparasitic C=19f
-xcw1 wwl1 vss cparasitic C=19f
-xcw2 wwl2 vss cparasitic C=19f
-xcw3 wwl3 vss cparasitic C=19f
-xcw4 wwl4 vss cparasitic C=19f
-xcw5 wwl5 vss cparasitic C=19f
-xcw6 wwl6 vss cparasitic C=19f
-xcw7 wwl7 vss cparasitic C=19f
-xcw8 wwl8 vss cparasitic C=19f
-xcw9 wwl9 vss cparasitic C=19f
-xcw10 wwl10 vss cparasitic C=19f
-xcw11 wwl11 vss cparasitic C=19f
-xcw12 wwl12 vss cparasitic C=19f
-xcw13 wwl13 vss cparasitic C=19f
-xcw14 wwl14 vss cparasitic C=19f
-xcw15 wwl15 vss cparasitic C=19f
-xcr0 rwl0 vss cparasitic C=16f
-xcr1 rwl1 vss cparasitic C=16f
-xcr2 rwl2 vss cparasitic C=16f
-xcr3 rwl3 vss cparasitic C=16f
-xcr4 rwl4 vss cparasitic C=16f
-xcr5 rwl5 vss cparasitic C=16f
-xcr6 rwl6 vss cparasitic C=16f
-xcr7 rwl7 vss cparasitic C=16f
-xcr8 rwl8 vss cparasitic C=16f
-xcr9 rwl9 vss cparasitic C=16f
-xcr10 rwl10 vss cparasitic C=16f
-xcr11 rwl11 vss cparasitic C=16f
-xcr12 rwl12 vss cparasitic C=16f
-xcr13 rwl13 vss cparasitic C=16f
-xcr14 rwl14 vss cparasitic C=16f
-xcr15 rwl15 vss cparasitic C=16f
+* the other 15 columns' rows, write drivers, sense stages and wires; cell_wwl and cell_rwl,
+* a cell's wire on each wordline, are set by benches/loaded.tcl from the run's extraction
+xcw0 wwl0 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw1 wwl1 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw2 wwl2 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw3 wwl3 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw4 wwl4 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw5 wwl5 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw6 wwl6 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw7 wwl7 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw8 wwl8 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw9 wwl9 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw10 wwl10 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw11 wwl11 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw12 wwl12 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw13 wwl13 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw14 wwl14 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcw15 wwl15 vss cparasitic C={15 * (cell_wwl + 0.87e-15)}
+xcr0 rwl0 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr1 rwl1 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr2 rwl2 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr3 rwl3 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr4 rwl4 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr5 rwl5 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr6 rwl6 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr7 rwl7 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr8 rwl8 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr9 rwl9 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr10 rwl10 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr11 rwl11 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr12 rwl12 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr13 rwl13 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr14 rwl14 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
+xcr15 rwl15 vss cparasitic C={15 * (cell_rwl + 0.67e-15)}
 xcp pchb vss cparasitic C=94f
 xcq qle vss cparasitic C=28f
 xcs rbldn vss cparasitic C=14f

@@ -6,11 +6,16 @@
 
 set wire_loads [expr {[lindex $argv 0] ne "lvs"}]
 
+# Wire of the drawn column, every coupling taken to ground: a cell's WWL and RWL on interior
+# row 7 and the whole bitlines, from signoff's extraction of the column at 8515387 (osamar::array_loads).
 set rows 16
-set pitch_um 2.5
-set wordline_um 2.0
-set bitline_cap_per_um 0.2e-15
-set wordline_cap_per_um 0.2e-15
+set height_um 41.92
+set cell_width_um 4.16
+set wwl_farad 1.526e-15
+set rwl_farad 0.896e-15
+set wbl_farad 20.02e-15
+set wblb_farad 21.23e-15
+set rbl_farad 10.50e-15
 
 proc cap {name x y net layer length_um farad} {
   global wire_loads
@@ -63,13 +68,11 @@ for {set r 0} {$r < $rows} {incr r} {
   label l_x${r}_qb   [expr {$x + 80}] [expr {$y + 20}] QB$r
   label l_x${r}_vdd  [expr {$x - 80}] [expr {$y + 60}] VDD
   label l_x${r}_vss  [expr {$x - 80}] [expr {$y + 80}] VSS
-  cap cw$r [expr {$x - 400}] $y WWL$r Metal1 $wordline_um [expr {$wordline_um * $wordline_cap_per_um}]
-  cap cr$r [expr {$x - 250}] $y RWL$r Metal3 $wordline_um [expr {$wordline_um * $wordline_cap_per_um}]
+  cap cw$r [expr {$x - 400}] $y WWL$r Metal3 $cell_width_um $wwl_farad
+  cap cr$r [expr {$x - 250}] $y RWL$r Metal3 $cell_width_um $rwl_farad
 }
 
 # bitlines, Metal2 the height of the column
-set bitline_um [format %g [expr {$rows * $pitch_um}]]
-set bitline_cap [expr {$bitline_um * $bitline_cap_per_um}]
-cap cwbl  400 0 WBL  Metal2 $bitline_um $bitline_cap
-cap cwblb 600 0 WBLB Metal2 $bitline_um $bitline_cap
-cap crbl  800 0 RBL  Metal2 $bitline_um $bitline_cap
+cap cwbl  400 0 WBL  Metal2 $height_um $wbl_farad
+cap cwblb 600 0 WBLB Metal2 $height_um $wblb_farad
+cap crbl  800 0 RBL  Metal2 $height_um $rbl_farad

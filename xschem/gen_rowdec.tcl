@@ -138,7 +138,7 @@ for {set r 0} {$r < $rows} {incr r} {
   nand r$r [list RWE PL$low PH$high] RB$r 0.6u 0.45u
   lassign [inv rw$r RB$r RWL$r 0.6u 1.2u] x y
   if {$r == 0} {
-    note $x [expr {$y - 60}] {RWL driver: 16 read-access gates and 7 fF}
+    note $x [expr {$y - 60}] {RWL driver: 16 read-access gates and 14.3 fF of wire (0.90 fF a cell, extraction at 8515387)}
   }
 }
 

@@ -49,7 +49,7 @@ C {lab_pin.sym} 820 30 0 1 {name=l_M7_b sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 780 0 0 0 {name=l_M7_g sig_type=std_logic lab=WB}
 C {lab_pin.sym} 820 0 0 1 {name=l_M7_x sig_type=std_logic lab=VDD}
 T {source on VWWL, body on VDD, so a VDD gate keeps it off} 860 -40 0 0 0.2 0.2 {}
-T {2u pull-up: 32 access gates and 7 fF in < 0.5 ns at 0.72 VDD, ss} 860 -20 0 0 0.2 0.2 {}
+T {2u pull-up: 32 access gates and 24.4 fF of wire (1.53 fF a cell, extraction at 8515387)} 860 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l_M8_t sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 820 230 0 1 {name=l_M8_b sig_type=std_logic lab=VSS}

@@ -20,11 +20,11 @@ set crossings {
 # absolute. func, the whole macro, runs only when BENCHES names it.
 set benches {
     loop    deck    benches/loop.sp    {tclsh benches/loop_post.tcl}
-    start   deck    benches/start.sp   {}
+    start   command benches/loaded.tcl benches/start.sp
     ctrl    deck    benches/ctrl.sp    {tclsh benches/ctrl_post.tcl}
     leak    deck    benches/leak.sp    {tclsh benches/leak_post.tcl}
     access  deck    benches/access.sp  {}
-    wwl     deck    benches/wwl.sp     {tclsh benches/wwl_post.tcl}
+    wwl     command benches/loaded.tcl {benches/wwl.sp tclsh benches/wwl_post.tcl}
     margins command benches/margins.tcl {}
     func    command benches/func.tcl   fresh
 }
