@@ -47,40 +47,56 @@ rwe we_s we 500
 vre re_s 0 pwl(0 0 22n 0 22.1n {vsup})
 rre re_s re 500
 
-* next stage on each output
+* next stage and 5 fF of wire on each output
 vload vddl 0 {vsup}
 xqp0 qn0 q0 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn0 qn0 q0 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw0 q0 0 cparasitic c=5f
 xqp1 qn1 q1 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn1 qn1 q1 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw1 q1 0 cparasitic c=5f
 xqp2 qn2 q2 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn2 qn2 q2 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw2 q2 0 cparasitic c=5f
 xqp3 qn3 q3 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn3 qn3 q3 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw3 q3 0 cparasitic c=5f
 xqp4 qn4 q4 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn4 qn4 q4 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw4 q4 0 cparasitic c=5f
 xqp5 qn5 q5 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn5 qn5 q5 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw5 q5 0 cparasitic c=5f
 xqp6 qn6 q6 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn6 qn6 q6 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw6 q6 0 cparasitic c=5f
 xqp7 qn7 q7 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn7 qn7 q7 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw7 q7 0 cparasitic c=5f
 xqp8 qn8 q8 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn8 qn8 q8 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw8 q8 0 cparasitic c=5f
 xqp9 qn9 q9 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn9 qn9 q9 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw9 q9 0 cparasitic c=5f
 xqp10 qn10 q10 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn10 qn10 q10 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw10 q10 0 cparasitic c=5f
 xqp11 qn11 q11 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn11 qn11 q11 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw11 q11 0 cparasitic c=5f
 xqp12 qn12 q12 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn12 qn12 q12 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw12 q12 0 cparasitic c=5f
 xqp13 qn13 q13 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn13 qn13 q13 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw13 q13 0 cparasitic c=5f
 xqp14 qn14 q14 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn14 qn14 q14 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw14 q14 0 cparasitic c=5f
 xqp15 qn15 q15 vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xqn15 qn15 q15 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xqw15 q15 0 cparasitic c=5f
 
 .save v(clk) v(xdut.rwl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 + v(q12) v(q13) v(q14) v(q15) v(xdut.xcol0.q15)

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] .. tcl figures.tcl]
 
-set states {one_d0 one_d1 zero_d0 zero_d1}
+set states {one_d0 one_d1 zero_d0 zero_d1 alt_d0 alt_d1}
 
 proc main {states} {
     if {![info exists ::env(SIGNOFF_DIR)]} {

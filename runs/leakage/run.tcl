@@ -5,9 +5,22 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. tcl kit.tcl]
 set ::env(CORNER) ff
 
+# attempts whose blocks have changed since, with the commit that they ran at
+set retired {attempt_2 e7d585d}
+
 set names $argv
 if {![llength $names]} {
-    set names [lmap path [lsort [glob -directory $here attempt_*.sp]] {file rootname [file tail $path]}]
+    set names [lmap path [lsort [glob -directory $here attempt_*.sp]] {
+        set name [file rootname [file tail $path]]
+        if {[dict exists $retired $name]} continue
+        set name
+    }]
+}
+foreach name $names {
+    if {[dict exists $retired $name]} {
+        puts stderr "$name runs only at commit [dict get $retired $name], see its record"
+        exit 1
+    }
 }
 set dir [osamar::workdir leakage]
 set includes [join [lmap file [osamar::netlists {bitcell bitcol wdrv sense}] {string cat ".include \"$file\""}] \n]

@@ -1,8 +1,10 @@
 # Leakage, attempt 3: sizing of the 8T cell with the bitlines at VDD
 
-Deck: `attempt_3.sp`, run by `tclsh runs/leakage/run.tcl attempt_3` on 2026-12-24 at ff, 1.32 V,
-85 C, schematic netlists. One cell of each variant with WBL, WBLB and RBL held at VDD and the
-wordlines at 0, as in attempt 1, and single off NMOS with the drain at VDD.
+Deck: `attempt_3.sp`, run by `tclsh runs/leakage/run.tcl attempt_3` at commit e7d585d
+(2026-12-24) at ff, 1.32 V, 85 C, schematic netlists. One cell of each variant with WBL,
+WBLB and RBL held at VDD and the wordlines at 0, as in attempt 1, and single off NMOS with the
+drain at VDD. The deck carries its own cells and needs only the kit's models, but it has not been
+run again at a later commit.
 
 | variant | Q = 1 | Q = 0 |
 |---|---|---|
