@@ -111,7 +111,10 @@ First review
      - serious
      - b = 50/57 (0.877), chosen at ss, -40 C for both code ends.
      - ``wwl`` bench at every corner prints ``tail_vds_c0``, ``tail_vds_c7``, ``pass_vsg_c0`` and
-       ``pass_vsg_c7``; the crossing runs are not done yet (listed as an open item).
+       ``pass_vsg_c7``. It also ran at the four crossings of the specification's ranges
+       (runs/crossings, ``tclsh runs/crossings/run.tcl`` on 2026-12-24, schematic netlists, one
+       sample at seed 1), with ``err_mv`` of 3.13 to 8.03 mV; the tail and pass figures of those
+       runs are not recorded.
 
 Second review
 -------------
@@ -232,8 +235,10 @@ as a changed plan against the specification.
        figure was taken between control nodes at ff.
      - serious
      - A control timing bench of the macro measures each gap at the array's nodes.
-     - ``ctrl`` bench (row ``control_gaps``, at least 150 ps at every corner; 274 ps at sf,
-       the smallest) and its run at ff, -40 C, 1.32 V outside CI (240 ps).
+     - ``ctrl`` bench (row ``control_gaps``, at least 150 ps at every corner). On the extracted
+       column the smallest gap is 177.9 ps at sf in the closing CI run of 560e6fb (osamar datasheet,
+       section Results) and 190.9 ps at the ff, -40 C, 1.32 V crossing outside CI (runs/crossings,
+       ``signoff sim signoff/osamar.toml ctrl --corner ff --at temp=-40``, 2026-12-24).
    * - C8
      - The regulator's output and its sense point were one net, and the written row had no
        wordline wire.

@@ -159,6 +159,122 @@ test fuse-out-of-range {a c0 of 9} -body {
   osamar::fused_code 9 2
 } -returnCodes error -match glob -result {*not a code*}
 
+# trim sweep of the transistor macro, one corner
+proc read_sweep {name} {
+  set runs [dict create]
+  foreach line [split [read_case $name] \n] {
+    if {[string trim $line] eq "" || [string match #* $line]} {
+      continue
+    }
+    lassign $line temp code write half_select
+    dict set runs $temp $code [dict create write $write half_select $half_select]
+  }
+  return $runs
+}
+
+proc sweep_summary {runs} {
+  set decision [osamar::sweep_verdict $runs]
+  list [dict get $decision verdict] [dict get $decision fused] [dict get $decision reasons]
+}
+
+test sweep-pass {c0 2 cold and 0 hot fuse 4, every half-select passes} -body {
+  set decision [osamar::sweep_verdict [read_sweep tmsweep_pass.txt]]
+  list [dict get $decision verdict] [dict get $decision c0] [dict get $decision fused] \
+      [dict get $decision half_select]
+} -result {pass {-40 2 85 0} 4 {-40 pass 85 pass}}
+
+test sweep-hs-fails-at-fused {a half-selected bit flips at the fused code at 85 C} -body {
+  sweep_summary [read_sweep tmsweep_hs_fused_fail.txt]
+} -result {rejected 4 {{half-select fails at code 4 at 85 C}}}
+
+test sweep-hs-fails-cold {the same flip at -40 C instead} -body {
+  set runs [read_sweep tmsweep_pass.txt]
+  dict set runs -40 4 half_select 0
+  sweep_summary $runs
+} -result {rejected 4 {{half-select fails at code 4 at -40 C}}}
+
+test sweep-hs-fails-elsewhere {a flip at code 7 and at code 3, not at the fused 4} -body {
+  set runs [read_sweep tmsweep_pass.txt]
+  dict set runs 85 7 half_select 0
+  dict set runs -40 3 half_select 0
+  sweep_summary $runs
+} -result {pass 4 {}}
+
+test sweep-worst-temperature {c0 3 cold 1 hot and c0 1 cold 3 hot both fuse 5} -body {
+  set cold [read_sweep tmsweep_pass.txt]
+  dict set cold -40 2 write 0
+  dict set cold 85 0 write 0
+  set hot [read_sweep tmsweep_pass.txt]
+  dict set hot -40 2 write 1
+  dict set hot -40 1 write 1
+  foreach code {0 1 2} {
+    dict set hot 85 $code write 0
+  }
+  list [dict get [osamar::sweep_verdict $cold] c0] [dict get [osamar::sweep_verdict $cold] fused] \
+      [dict get [osamar::sweep_verdict $hot] c0] [dict get [osamar::sweep_verdict $hot] fused]
+} -result {{-40 3 85 1} 5 {-40 1 85 3} 5}
+
+test sweep-one-temperature {sf at -40 C alone, c0 4 fuses 6} -body {
+  set runs [read_sweep tmsweep_pass.txt]
+  dict unset runs 85
+  foreach code {2 3} {
+    dict set runs -40 $code write 0
+  }
+  sweep_summary $runs
+} -result {pass 6 {}}
+
+test sweep-reject-high {c0 6 cold fuses above code 7} -body {
+  set runs [read_sweep tmsweep_pass.txt]
+  foreach code {2 3 4 5} {
+    dict set runs -40 $code write 0
+  }
+  sweep_summary $runs
+} -result {rejected -1 {{c0 of 6 fuses above code 7}}}
+
+test sweep-reject-none {no code writes at 85 C} -body {
+  set runs [read_sweep tmsweep_pass.txt]
+  for {set code 0} {$code < 8} {incr code} {
+    dict set runs 85 $code write 0
+  }
+  sweep_summary $runs
+} -result {rejected -1 {{no code writes at 85 C}}}
+
+test sweep-fused-not-run {code 4 not run at 85 C} -body {
+  set runs [read_sweep tmsweep_pass.txt]
+  dict unset runs 85 4
+  sweep_summary $runs
+} -result {incomplete 4 {{code 4 not run at 85 C}}}
+
+test sweep-c0-undecided {only codes 0 and 1 run cold, both failing} -body {
+  set runs [read_sweep tmsweep_pass.txt]
+  foreach code {2 3 4 5 6 7} {
+    dict unset runs -40 $code
+  }
+  sweep_summary $runs
+} -result {incomplete {} {{c0 at -40 C not found}}}
+
+test sweep-missing-half-select {a code without its half-select result} -body {
+  set runs [read_sweep tmsweep_pass.txt]
+  dict unset runs 85 4 half_select
+  osamar::sweep_verdict $runs
+} -returnCodes error -match glob -result {*no half_select result*}
+
+test sweep-garbled-result {a write result of "pass"} -body {
+  set runs [read_sweep tmsweep_pass.txt]
+  dict set runs -40 2 write pass
+  osamar::sweep_verdict $runs
+} -returnCodes error -match glob -result {*write is not 0 or 1*}
+
+test sweep-bad-code {a code of 8} -body {
+  set runs [read_sweep tmsweep_pass.txt]
+  dict set runs 85 8 [dict create write 1 half_select 1]
+  osamar::sweep_verdict $runs
+} -returnCodes error -match glob -result {*not a code*}
+
+test sweep-empty {no temperature runs} -body {
+  osamar::sweep_verdict {}
+} -returnCodes error -match glob -result {*no temperature runs*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

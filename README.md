@@ -11,9 +11,10 @@ driven above VDD.
 The level comes from an rppd string with eight taps, an 8:1 tap multiplexer, a five-transistor
 OTA and a PMOS pass device, with cap_cmim on the rail and a Miller capacitor across the pass
 device. A production tester finds the trim code at 1.08 V at both temperature ends and fuses the
-higher of the two lowest passing codes plus two steps. The technique follows the paper
-"NBTI/PBTI-Aware Wordline Voltage Control with No Boosted Supply for Stability Improvement of
-Half-Selected SRAM Cells" (Lee, Ho, Kong and Kim), sections II.B and II.C.
+higher of the two lowest passing codes plus two steps. The technique is the wordline voltage
+control of section III of "NBTI/PBTI-Aware Wordline Voltage Control with No Boosted Supply for
+Stability Improvement of Half-Selected SRAM Cells" (Lee, Ho, Kong and Kim), and the write margin
+and half-select SNM are those of its sections II.B and II.C.
 
 ## Block diagram
 
@@ -125,13 +126,20 @@ the check of the codes that the margins search skips (runs/skip_check).
 
 ## Use
 
-Set-up and the main job, the checkerboard at typical (writes the checkerboard and its inverse,
-reads both back at the fused code, and prints `bits_ok` of 768, the fused code and the power):
+Set-up and the main job, the checkerboard at typical:
 
 ```
 make netlist
 make typ
 ```
+
+`make typ` runs the func bench at tt outside signoff (`CORNER=tt tclsh benches/func.tcl fresh`).
+It trims the write-weak cell, writes the checkerboard and its inverse at the fused code, reads both
+back and prints `c0_cold`, `c0_hot`, `fused_code`, `bits_ok` (768 when every bit reads right) and
+`power_uw`. It takes the netlists of `make netlist`, so its column is the schematic one with its
+wire loads typed in as capacitors, not the extracted column of the table above. Its power is
+therefore not the table's 122.5 uW: the schematic column drew 112.8 uW at tt in the closing CI
+run of 0782dc7 (runs/corners), before its wire loads were taken from the extraction.
 
 Tests, which run the Tcl tests of the project's own measurement code, draw the column, and then
 run `signoff run` on each configuration in `signoff/`:

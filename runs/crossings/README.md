@@ -5,7 +5,7 @@ outside the five corners of sign-off. Run: `tclsh runs/crossings/run.tcl` on 202
 rows again with `BENCHES=wwl`, after the runner's error filter was narrowed), schematic netlists,
 seed 1 for the mismatch benches (wwl and margins, one sample each). The control timing bench at ff,
 -40 C, 1.32 V was also run through `signoff sim signoff/osamar.toml ctrl --corner ff --at temp=-40`
-(240 ps).
+(gap_min_ps 240 ps on the schematic column).
 
 | crossing | process, supply, temperature, res and cap |
 |---|---|

@@ -1,7 +1,7 @@
 # Trim sweep on the model
 
 `make modelsweep` (`runs/modelsweep/run.tcl`) turns each die of `make mc` (runs/mc/result.txt,
-50 dies at sf and 50 at fs) into a parameter file of the real-number model and runs the
+50 dies at sf and 50 at fs of draw 1, schematic netlists with mismatch) into a parameter file of the real-number model and runs the
 tester's procedure on it through the sequencer, as the seq bench does: at 1.08 V, at -40 C and
 then at 85 C, every code from 0 to 7, then c0 at each temperature, the fused code and the
 verdict. `result.txt` is the table it wrote, with one row a die and one digit a code.

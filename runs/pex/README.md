@@ -19,8 +19,11 @@ follows a read of 1, since only there does Q fall, and the slowest row is printe
 ## Results
 
 Run on 2026-12-24 with `make pex PEX_JOBS=1` (one thread, ngspice 45, on 8 cores shared with
-about eight other simulations), from the extracted netlist of the drawn column at the commit that
-added this folder. result.txt is the table that the run wrote.
+about eight other simulations), from the extracted netlist of the drawn column, just before
+commit 0fc8370, which added result.txt, this note and the 20 ps step of run.tcl. result.txt is
+the table that the run wrote. The column has been redrawn since (commit 07bcecd, the 6T core
+mirrored and the column tiled at its pitch), and `make pex` has not been run on the redrawn
+column.
 
 | corner | supply, temperature | code | reads right | slowest row | read delay |
 |---|---|---|---|---|---|

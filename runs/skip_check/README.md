@@ -9,5 +9,6 @@ so it is not part of CI.
     MARGINS_SKIP_CHECK=1 signoff sim signoff/osamar.toml margins --corner sf --samples 2 --out build/skip_check
     MARGINS_SKIP_CHECK=1 signoff sim signoff/osamar.toml margins --corner ss --samples 2 --out build/skip_check_ss
 
-Run on 2026-12-24 on the schematic netlists. `result.txt` holds each sample's search and check
+Run on 2026-12-24 on the schematic netlists, just before commit 0353355, which added the check
+and this folder. `result.txt` holds each sample's search and check
 lines. Codes are skipped only cold at these corners (cell 0 writes below code 0 hot).

@@ -2,8 +2,9 @@
 
 `make -j2 timing` runs the timing bench (`benches/timing.tcl`, section Set-up and hold of
 Benches) at ss and at ff and writes ss.txt and ff.txt. Both were written on 2026-12-25 on commit
-7fc9eae with the bench of the working tree, which holds each input group in decks of its own,
-committed with these results. The netlists are schematics (ctrl, wwlgen, rowdec, wdrv).
+7fc9eae with the bench of the working tree, which holds each input group in decks of its own and
+was committed with these results in c781492. The netlists are schematics (ctrl, wwlgen, rowdec,
+wdrv).
 
 | corner | set-up needed, worst group | hold needed, worst group | runs | processor time |
 |---|---|---|---|---|

@@ -43,6 +43,13 @@ lowest code at which the write passes, and the fused code is max(c0 cold, c0 hot
 (`osamar::c0` and `osamar::fused_code`). The half-select result is taken at the fused code at
 every temperature run for that corner.
 
+The die of a corner is rejected when the fuse rule finds no code (no code writes at one
+temperature, or c0 + 2 lies above code 7) and also when a half-selected bit flips at the fused
+code at any temperature run, because a tester would not ship that die. `osamar::sweep_verdict` in
+tcl/trim.tcl makes this decision and is tested in tests/trim.test. The report marks each corner's
+die pass, rejected (with the reason) or not decided, and `make tmsweep` exits non-zero when any die
+is rejected, and also when a code or corner was not run.
+
 ## Running it
 
 ```
@@ -65,7 +72,10 @@ temperatures was run with `make tmsweep TMSWEEP_CASES="tt_m40 tt_85" TMSWEEP_JOB
 35 minutes on 8 cores), and fs at 85 C and sf at -40 C with `make tmsweep TMSWEEP_CASES="fs_85
 sf_m40" TMSWEEP_JOBS=8` (16 runs, 55 minutes on 8 cores, for part of it shared with eight margins
 runs; each run took 23 to 24 minutes). `results.md` was then written for all four cases by
-`tclsh benches/tmsweep.tcl report tt_m40 tt_85 fs_85 sf_m40`.
+`tclsh benches/tmsweep.tcl report tt_m40 tt_85 fs_85 sf_m40`. That report came before the reject
+rule above and has no die column. Every half-select passed at the fused code, so no die would
+have been rejected. The per-code results in build/tmsweep are no longer kept, so results.md was
+not written again.
 
 | corner | c0 | fused code | half-select |
 |---|---|---|---|

@@ -24,8 +24,7 @@ schematic netlists, output in `result.txt`.
 The direction hardly changes between corners. The benches use the sf shifts, where the write
 binds: delvto -15.7 mV, -0.9 mV, +19.9 mV and +66.9 mV on M2, M3, M5 and M6, and factuo 1.0028,
 1.0008, 0.9979 and 0.9867. This sigma counts delvto and factuo only. The pulse write levels
-below add the W and L draws and both directions, and the 3 sigma point has not yet been compared
-with the worst cell of the margins dies.
+below add the W and L draws and both directions.
 
 ## Pulse write levels
 
@@ -38,10 +37,10 @@ together, first nominally and then with each of the 32 drawn parameters of the c
 moved by 2 sigma in turn (alters on the kit's PSP instances, read back after each alter). The
 slopes are scaled by the kit's sigmas (tcl/sensitivity.tcl), which are delvto 3.9 mV um (NMOS) and
 2.2 mV um (PMOS) over sqrt(W L), factuo 0.5 % um and 0.33 % um over sqrt(W L), and 4 nm in w and 2
-nm in l for every size. A draw of 200 NMOS of 0.2 by 0.13 um in the kit's mismatch corner (a
-scratch deck, seed 7) gave a spread of 24.7 mV, 0.033 and 3.9 nm against 24.2 mV, 0.031 and 4 nm.
-The nominal trip is found again on the same grid as the moved trips, so the bisection's resolution
-is 0.04 mV a trip and 0.02 mV a sigma in a slope.
+nm in l for every size. These are the constants of the kit's ngspice mismatch parameters
+(sg13g2_lv_nmos_delvto_mm and the like), which its mismatch models apply as agauss draws at one
+sigma. The nominal trip is found again on the same grid as the moved trips, so the bisection's
+resolution is 0.04 mV a trip and 0.02 mV a sigma in a slope.
 
 The most probable point at 3 sigma of the direction with the higher 3 sigma level is then
 simulated, and so are the shifts that the func benches use now (tcl/sequence.tcl). Run: `tclsh
@@ -65,5 +64,14 @@ The new point at sf moves xm6 by +67.4 mV and factuo 0.986, xm2 by -16.7 mV, xm5
 by -0.9 mV, and every w and l by less than 0.2 sigma (0.62 nm at most). The present shifts already
 sit at 2.99 sigma of the pulse write level at sf and at 2.96 sigma at tt, 0.4 mV and 1.1 mV below
 the new point, which is far below one trim step (32 mV at 1.08 V). The shifts in tcl/sequence.tcl
-are therefore kept. Whether 3 sigma is the worst cell of the margins dies is still to be checked
-against `make mc`.
+are therefore kept.
+
+## Against the margins dies
+
+Draw 1 of `make mc` (runs/mc, 50 dies at sf from seeds 1 to 50, commit 47aedc3, schematic
+netlists) puts c0 cold at 3 in 23 dies and at 4 in 27, so 23 dies fuse 5 and 27 fuse 6. The
+write-weak cell gives c0 cold 3 at sf in the func trim and fuses 5 (runs/corners, `make corners`
+at commit e052e16, extracted column). The 3 sigma point of one cell is therefore near the worst
+cell of the median die, not of the worst die. In the whole macro of `make tmsweep` at sf, -40 C
+(runs/tmsweep, 2026-12-24, schematic netlists), the same cell needs code 4, as the 27 dies that
+fuse 6 do.
