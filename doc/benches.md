@@ -5,23 +5,27 @@ column alone) and is run by `signoff` at the corners of its rows. In both, the c
 the extracted netlist of its drawn layout (capacitance only), and every other block is its
 schematic netlist. The aging and the write-weak alters find a cell's eight devices in the column
 by their connections (tcl/column.tcl), because the extracted column numbers its devices afresh. Decks are plain ngspice. func, func_aged and margins are Tcl commands,
-because their trim searches decide each next simulation from the last one.
+because their trim searches decide each next simulation from the last one. The wwl and start decks
+are run by `benches/loaded.tcl`, which reads a cell's WWL and RWL wire and the column's bitlines
+from the run's own extraction of the column (row 7, an interior row, by `osamar::array_loads` in
+tcl/loads.tcl) and sets them as parameters of the deck; the margins command reads them the same
+way.
 
 | bench | kind | circuit | prints |
 |---|---|---|---|
 | func | command | trim search on the write-weak cell (row 0 of one column with its write driver, 1.08 V, -40 and 85 C, codes 0 to 7, writes 1, 0, 1 at each), then the whole macro at the fused code for 96 cycles from an operating point, every cell at the inverse of the checkerboard and the write-weak cell at row 15, column 15 | bits_ok, fused_code, power_uw, c0_cold, c0_hot |
 | func_aged | command | the same, with +30 mV on the pull-up and pull-down that hold each cell's checkerboard value; the aged currents of both stored values and the aged DELVTO of two cells of the macro are read back | bits_ok, aged_pu_q1_ratio, aged_pd_q1_ratio, aged_pu_q0_ratio, aged_pd_q0_ratio |
-| access | deck | the macro at code 7: a write of zeros into row 15, then its read | t_access_ns (RWL 50 % to the slowest Q 50 %), t_clk_q_ns (CLK 50 % falling to the slowest Q 50 %) |
-| margins | command | a 256-cell die with its own mismatch, 16 rows on their own WWL driver stages at an ideal level and every cell on its own bitline pair and write driver: its fused code from die transients, then cell 0's fresh write margin and aged half-select SNM in a one-cell deck that copies the drawn values of cell 0, its write driver and its row driver; also both margins with VWWL 20 mV (the wwl_error limit) off its tap on the side that hurts each | wm_fresh_mv, hs_snm_aged_mv, wm_fresh_low_mv, hs_snm_aged_high_mv, fused_code, c0_cold, c0_hot, rejected, copied_values, the aged DELVTO read back |
-| wwl | deck and post | wwlgen with its rail, rowdec, one row of 16 cells on its wordline wire and 16 write drivers; EN rises, codes 0 to 7 upward, then 7 to 0, 0 to 7 and 7 to 4, each held for t_code before full-row writes | err_mv, settle_ns per step, en_settle_ns, tail_vds and pass_vsg at codes 0 and 7 |
+| access | deck | the macro at code 7: a write of zeros into row 15, then its read; each Q drives the next stage and 5 fF of wire, as in func and start | t_access_ns (RWL 50 % to the slowest Q 50 %), t_clk_q_ns (CLK 50 % falling to the slowest Q 50 %) |
+| margins | command | a 256-cell die with its own mismatch, 16 rows on their own WWL driver stages at an ideal level and every cell on its own bitline pair and write driver, each wordline and bitline loaded with the wire of the extracted column (16 cells of WWL wire a row, the column's bitline and 3 fF of other access drains): its fused code from die transients, then cell 0's fresh write margin and aged half-select SNM in a one-cell deck that copies the drawn values of cell 0, its write driver and its row driver; also both margins with VWWL 20 mV (the wwl_error limit) off its tap on the side that hurts each | wm_fresh_mv, hs_snm_aged_mv, wm_fresh_low_mv, hs_snm_aged_high_mv, fused_code, c0_cold, c0_hot, rejected, copied_values, the aged DELVTO read back, wwl_wire_ff, wbl_load_ff |
+| wwl | deck through `loaded.tcl`, and post | wwlgen with its rail, rowdec, one row of 16 cells on its wordline wire (the extracted cell's WWL wire a cell, Metal3 resistance at the drawn pitch) and 16 write drivers, the other rows loaded with their wire and access gates; EN rises, codes 0 to 7 upward, then 7 to 0, 0 to 7 and 7 to 4, each held for t_code before full-row writes | err_mv, settle_ns per step, en_settle_ns, tail_vds and pass_vsg at codes 0 and 7, cell_wwl_ff, cell_rwl_ff |
 | loop | deck and post | wwlgen with its rail, the loop broken at FB at the rail's far end (Middlebrook's double injection), codes 0 and 7, idle and under write load | pm_deg (worst), ugf_mhz |
-| leak | deck and post | one column with its own write driver and sense stage in the standby state, every current into the column counted (VDD pin, WBL, WBLB, RBL), both uniform data states at both D values; beside it the slice on one VDD source and the whole macro in standby | i_per_bit_na (the worse state), i_slice_per_bit_na, i_macro_per_bit_na |
-| start | deck | ctrl, wwlgen with its rail, rowdec and one column with its write driver and sense stage; CLK parked low, TCODE = 5, EN rises, VWWL read 1 us later, then the first write and read, a read, standby with CLK parked low and with CLK high, wake and reads | start_err_mv, start_bits_ok |
+| leak | deck and post | one column with its own write driver and sense stage in the standby state, what the column draws counted (its VDD pin, and WBL, WBLB and RBL where current flows into it), all Q = 1, all Q = 0 and alternate rows at both D values; beside it the slice on one VDD source and the whole macro in standby holding alternate rows | i_per_bit_na (the worst state), the figures of each state, i_slice_per_bit_na, i_macro_per_bit_na |
+| start | deck through `loaded.tcl` | ctrl, wwlgen with its rail, rowdec and one column with its write driver and sense stage, the other 15 columns' wordline wire from the extraction; CLK parked low, TCODE = 5, EN rises, VWWL read 1 us later, then the first write and read, a read, standby with CLK parked low and with CLK high, wake and reads | start_err_mv, start_bits_ok, cell_wwl_ff, cell_rwl_ff |
 | ctrl | deck and post | the macro from CLK and EN: a write, a read, then EN falling with CLK parked low after the read | every gap at the array's nodes and gap_min_ps |
 | seq | command, no corners | the sequencer around the real-number model in Icarus, the tester's procedure on each die of tests/cases/seq_die_*.txt, then the reset test | failures, unknowns |
 | flow | command, no corners | the sequencer through the OpenROAD flow, timed alone at the slow and fast Liberty corners | violations, slack_slow_ns, slack_fast_ns |
 | model | command | block simulations that give the model its parameters, the transistor read of the extracted column, and the model's read of the same row (section The model) | t_access_transistor_ns, t_access_model_ns, err_pct, the parameters |
-| leak (bitcol) | deck | the drawn column alone, extracted, in its standby state, every current into it counted | i_per_bit_na |
+| leak (bitcol) | deck | the drawn column, extracted, with its own write driver and sense stage in the standby state, the same six states and counting as leak | i_per_bit_na (the worst state) |
 | nodes (bitcol) | command, no corners | the extraction of bitcol_split, the drawn column with every QB's read branch cut off at its strap; Q's wiring capacitance in row 7 against QB's less its couplings to the branch, RWL7, RBL and the read stack's inner node | q_ff, qb_ff, read_ff, mismatch_pct |
 | kitrules (bitcol) | command, no corners | `layout/kit_rules.py` on the drawn array's GDS: LU.b as N+ outside an N-well less the contacted substrate ties grown by 20 um, and the space beside every wide line on Metal1 to Metal5 and TopMetal2; the array's extraction gives the transistor count | lub_violations, lub_nplus_areas, lub_ties, lub_farthest_um, wide_lines, wide_violations, transistors |
 
@@ -292,21 +296,19 @@ set-up and 0.6 ns of hold cover both corners. A corner costs about an hour of pr
 | func, tt | no time-step limit instead of 1 ns | slower (over 20 min against 15.7 min) | no |
 | func, tt | abstol 1e-10, vntol 1e-5 | bits unchanged, power unchanged, 3 % fewer iterations | no |
 | func, tt | trtol 10 | bits unchanged, power 110.16 to 109.65 uW, 6 % fewer iterations | no |
-| func, tt, extracted column | method trap instead of gear | reads unchanged (within 7.4 mV), power 116.83 to 118.23 uW; 7,621 accepted time points against 9,393, 9 % less analysis time | no, the power moved 1.4 uW |
+| func, tt, extracted column | method trap instead of gear | bits unchanged, reads within 6.2 mV, power 122.48 to 123.91 uW, processor time 17.0 to 14.4 min (runs/ci_cost, at 8515387) | no, the power moved 1.43 uW |
 | wwl, ff and ss | edges only in measured cycles, 3 ns step limit, one write cycle after single-code steps | err_mv within 0.003 mV, settling within 0.7 ns; 11,597 to 2,565 time points at ff | yes |
 | wwl, ff and ss | 10 ns step limit | settle_ns moved 1.17 ns | no |
 | access, ss, extracted column | 20 ps step limit instead of 0.5 ns | t_access 0.665 to 0.948 ns, t_clk_q 1.953 to 2.181 ns; a 10 ps limit gives 0.946 and 2.176 ns | yes, the 0.5 ns limit read the access short |
 | ctrl, sf | reltol 1e-4 instead of 1e-3 | gap_min 250.6 to 274.2 ps, within 5 ps of a 20 ps step run | yes |
 | margins, tt and sf | 13 ns die cycles instead of 20 ns | pass at the bracketing codes unchanged, cell 0 within 2.1 mV | yes |
-| margins, tt and sf | die reltol 1e-3 instead of 1e-4 | same results at seed 1, 45 % fewer iterations | no, since 1e-4 cured time-step failures in 12 of 60 samples |
-| margins, tt and ss | die reltol 1e-3, a die run that stops repeated at 1e-4 | c0 moved by one code in 3 of 18 samples (tt seed 7 hot 1 to 0, tt seed 9 cold 3 to 2, ss seed 4 cold 4 to 3), which moves the fused level by 32 mV; 55 to 60 % fewer die iterations | no |
 
-The margins run at die reltol 1e-3 was `signoff sim signoff/osamar.toml margins --samples 12` on
-2026-12-24, stopped after the 18 tt and ss samples had finished, and compared sample by sample with
-the closing CI run of 0782dc7. The func runs of this table used the first cut's macro at tt (`func` deck of 2026-12-24, one
-thread, two to six other simulations on the machine), except the trap run, which reran the tt
-macro deck of the closing CI run of ec3a85b beside the same deck at gear, both with `rusage all`
-added, two other simulations on the machine (2026-12-24).
+The func runs of the first three rows used the first cut's macro at tt (`func` deck of
+2026-12-24, one thread, two to six other simulations on the machine); their decks were not kept,
+and none of them was taken. The trap run is the patch `runs/ci_cost/func_trap.patch`, run
+beside the unchanged bench through `signoff sim signoff/osamar.toml func --corner tt -j 1`
+(2026-12-25, extracted column). Die reltol trials of the margins bench were run on 2026-12-24 but
+their decks and results were not kept, so they are not counted here.
 
 ## Run times
 
@@ -343,12 +345,13 @@ extracted column made func and func_aged about 1 minute a run slower, and the ac
 20 ps step doubled its time. A machine of 2 cores would need about 245 minutes for this run,
 beyond the 120 minutes at which CI stops.
 
-Three attempts on the margins bench are recorded. The search start 40 mV above cell 0's level
-was taken (319 to 253 minutes). A die reltol of 1e-3 moved c0 in 3 of 18 samples and was not
-taken (table above). Copies of the die's worst cells in the one-cell deck cut the die runs at ss
-and sf by 20 % with the same fused codes, but cost the same processor minutes, and were not taken
-(runs/ci_cost). On func, the trap method was not taken because it moved the power. The budget of
-360 minutes is therefore not met, and the row stays open in signoff/pending with its figure.
+Three attempts are recorded in runs/ci_cost. The die search start 40 mV above cell 0's level
+was taken (47aedc3), and the margins bench came down from 318.5 to 252.5 processor minutes between
+the closing CI runs of 0782dc7 and ec3a85b, a cut that 0353355 shares. Copies of the die's worst
+cells in the one-cell deck needed no fewer die runs in the three samples that were kept, and were
+not taken. The trap method on func saved 15 % of a run but moved the power by 1.43 uW, and was not
+taken. The budget of 360 minutes is therefore not met, and the row stays open in signoff/pending
+with its figure.
 
 One die run of the margins bench is 4,480 devices over 27 ns, about 1,700 iterations and 54 s of
 analysis on one thread with one other run on the machine (tt, seeds 1 and 2, 2026-12-24). A sample

@@ -39,7 +39,9 @@ took the post script's comment "largest error" for an ngspice error; the filter 
 error lines.
 
 These crossing runs used the schematic column, as did the macro benches then. With the extracted
-column, the only change, the control gaps shrink (the cause is not traced further): the smallest gap (WWL low to the input latches opening) is 173.9 ps at sf in
+column, the only change, the control gaps shrink: the smallest gap (WWL low to the input latches opening) is 173.9 ps at sf in
 the closing CI run of ec3a85b, and 190.9 ps at the ff, -40 C, 1.32 V crossing in
 `signoff sim signoff/osamar.toml ctrl --corner ff --at temp=-40` on 2026-12-24 (against 240 ps on
-the schematic column). Both stay above the 150 ps of the project's row.
+the schematic column). Both stay above the 150 ps of the project's row. The cause is the
+wordline's wire, 24.4 fF a row in the extraction, which slows the tail of WWL's fall by 65 ps at
+20 % of VDD (runs/gap_cause).
