@@ -487,8 +487,8 @@ Review of the drawn column and of the array plan
 
 The column as first drawn was read as layout script, extraction, decks and run logs, and the
 array plan was then given with the specification to one reviewer that had no part in it. The
-findings that concern the drawing are below. The findings on loads, leakage, the extracted
-capacitance and the records (F2, F3, F5, F7, F8, G3, G4) are not repaired yet and stay open.
+findings are below with their repairs. F5 is a limit of signoff's extraction and stays open as
+a 'tool:' row in signoff/pending with its stand-in run.
 
 .. list-table::
    :header-rows: 1
@@ -509,6 +509,27 @@ capacitance and the records (F2, F3, F5, F7, F8, G3, G4) are not repaired yet an
        LVS netlist typed out by ``xschem/lvs/gen_bitarray.tcl``.
      - ``drc`` and ``lvs`` of ``bitarray`` in signoff/bitcol.toml; planted fault
        ``array_strap_outside_pitch.patch`` (drc fails on ``bitarray`` only).
+   * - F2
+     - The wwl, margins and start benches and the schematic column carried 0.4 fF of wordline wire
+       a cell, for a cell 2 um wide, where the drawn cell's extraction holds 1.44 to 1.56 fF of WWL
+       and 0.87 to 0.95 fF of RWL a cell, so the WWL error was understated.
+     - serious
+     - Each run reads a cell's WWL and RWL wire on row 7 and the column's bitlines from its own
+       extraction (``osamar::array_loads`` in tcl/loads.tcl: 1.526 and 0.896 fF a cell, WBL 20.0
+       and WBLB 21.2 fF). The wwl and start decks take them as parameters through
+       ``benches/loaded.tcl``, the margins die through the same procedure, and the schematic
+       column and the sizing notes of rowdec and wwldrv are typed from the extraction at 8515387.
+     - ``wwl`` bench at every corner (row ``wwl_error``; WWLFIG); ``start`` and ``margins``
+       benches; ``tests/loads.test``. The cause of the smaller control gap on the extracted column
+       is this wire (runs/gap_cause).
+   * - F3
+     - The leak rows were printed for the easier data state, where one write bitline sees no cell
+       holding 0, and a current leaving the column on a bitline was subtracted.
+     - serious
+     - Both leak decks add alternate rows to the two uniform states, at both D values, and take
+       the worst. What the column draws is its VDD pin and each bitline's current only where it
+       flows into the column.
+     - ``leak`` benches of both configurations (rows ``leakage`` and ``column_leakage``; LEAKFIG).
    * - F4
      - The cell's halves matched in active area only. Extracted Q was 0.98 fF against QB
        1.22 fF, and WBLB coupled more to QB than WBL to Q.
@@ -517,6 +538,15 @@ capacitance and the records (F2, F3, F5, F7, F8, G3, G4) are not repaired yet an
        cell's axis. The two cross-coupling links sit at two heights on identical pads.
      - ``nodes`` bench and row ``storage_node_mismatch`` in signoff/bitcol.toml, with
        ``tests/nodes.test``.
+   * - F5
+     - signoff's extraction writes plain capacitors, which the kit's capacitance corners do not
+       scale, so the drawn column carries typical wire at ss and ff.
+     - moderate
+     - None in the design. A 'tool:' row in signoff/pending, and a stand-in run with the column's
+       capacitors scaled (``osamar::scale_capacitors`` in tcl/capscale.tcl).
+     - runs/capscale (``tclsh runs/capscale/run.tcl``, 2026-12-25): access at ss 1.019 ns, 1.061 ns
+       with the column's capacitors times 1.1; ctrl at ff, 1.32 V, -40 C 191.7 ps, 198.5 ps times
+       0.9; ``tests/capscale.test``.
    * - F6
      - The planted layout fault removed every tie, and ties drawn without contacts passed the
        kit's deck.
@@ -525,6 +555,24 @@ capacitance and the records (F2, F3, F5, F7, F8, G3, G4) are not repaired yet an
        ties without their contacts.
      - planted faults ``array_strap_outside_pitch.patch`` (drc) and
        ``ties_without_contacts.patch`` (lvs) in signoff/bitcol.toml.
+   * - F7
+     - The access bench loaded Q with the next stage only, where func and start add 5 fF of wire.
+     - minor
+     - Every Q of the access bench drives the next stage and 5 fF.
+     - ``access`` bench (row ``read_access``; ACCFIG).
+   * - F8
+     - Records rested on runs that were never committed: the CI cost's reltol and trap trials, the
+       control gaps of C7, the crossings sentence of B3, the weak cell's kit sigma check, a leakage
+       attempt that no longer ran, computed test cases without their origin, and make tmsweep did
+       not mark a die rejected at a half-select failure.
+     - moderate
+     - The trap trial is committed as a patch with its runs, and the reltol claim is withdrawn
+       (runs/ci_cost). C7 and B3 cite committed runs, the weak cell's sigma claim is withdrawn,
+       the leakage attempts name their commit, tests/cases/README.md says how each computed case
+       was made, and the figures of runs/ name their runs. ``make tmsweep`` marks a die rejected
+       and exits non-zero when its half-select check fails at the fused code. The CI aim of
+       30 minutes has its own row in signoff/pending.
+     - The records themselves; ``tests/trim.test`` (``osamar::sweep_verdict``).
    * - G1
      - Stepped at the pitch, the tie strips of neighbouring columns were 0.16 um apart, and
        0.10 um when mirrored, both under Act.b.
@@ -542,6 +590,20 @@ capacitance and the records (F2, F3, F5, F7, F8, G3, G4) are not repaired yet an
      - ``kitrules`` bench with rows ``kit_rules_lub``, ``kit_rules_wide`` and
        ``kit_rules_examined`` in signoff/bitcol.toml; ``tests/kit_rules.test`` (the straddling
        strip among its cases).
+   * - G3
+     - The drawn column's leak deck had typed precharge devices but no write driver, so its
+       floating bitlines had no pull-down as a sink.
+     - serious
+     - The column's leak deck is written by the same generator as the macro's and holds the
+       extracted column with its own wdrv and sense stage.
+     - ``leak`` bench of signoff/bitcol.toml (row ``column_leakage``).
+   * - G4
+     - Typed loads go stale: the edge rows carry less wire than the interior ones, and the cell is
+       redrawn.
+     - moderate
+     - Each run reads an interior row's total from its own extraction, and an edge row is refused.
+     - ``tests/loads.test``; the ``wwl``, ``margins`` and ``start`` benches print the wire they
+       read (``cell_wwl_ff``, ``wwl_wire_ff``).
    * - G5
      - The read stack hangs on QB alone, so an 8T cell cannot be mirrored in every layer.
      - moderate

@@ -136,10 +136,12 @@ make typ
 `make typ` runs the func bench at tt outside signoff (`CORNER=tt tclsh benches/func.tcl fresh`).
 It trims the write-weak cell, writes the checkerboard and its inverse at the fused code, reads both
 back and prints `c0_cold`, `c0_hot`, `fused_code`, `bits_ok` (768 when every bit reads right) and
-`power_uw`. It takes the netlists of `make netlist`, so its column is the schematic one with its
-wire loads typed in as capacitors, not the extracted column of the table above. Its power is
-therefore not the table's 122.5 uW: the schematic column drew 112.8 uW at tt in the closing CI
-run of 0782dc7 (runs/corners), before its wire loads were taken from the extraction.
+`power_uw`. It takes the netlists of `make netlist`, so its column is the schematic one, whose
+wire estimates are typed from the extraction of the drawn column, not the extracted column of
+the table above. Run from the working tree of 416d3f0 on 2026-12-25 (`make typ`, 15 minutes on
+one thread), it printed `c0_cold = 2`, `c0_hot = 0`, `fused_code = 4`, `bits_ok = 768` and
+`power_uw = 121.58`. Before the schematic column took the extraction's wire it drew 112.8 uW at
+tt (closing CI run of 0782dc7, runs/corners).
 
 Tests, which run the Tcl tests of the project's own measurement code, draw the column, and then
 run `signoff run` on each configuration in `signoff/`:

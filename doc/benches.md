@@ -9,7 +9,9 @@ because their trim searches decide each next simulation from the last one. The w
 are run by `benches/loaded.tcl`, which reads a cell's WWL and RWL wire and the column's bitlines
 from the run's own extraction of the column (row 7, an interior row, by `osamar::array_loads` in
 tcl/loads.tcl) and sets them as parameters of the deck; the margins command reads them the same
-way.
+way. Under `signoff sim --schematic` signoff gives the column as its LVS netlist, which holds no
+wire, so these three benches stop there with no capacitance on WWL7, and the macro benches run
+without wordline wire.
 
 | bench | kind | circuit | prints |
 |---|---|---|---|

@@ -216,3 +216,25 @@ couplings to RWL, RBL and the read stack left the 0.23 fF of the branch's own Me
 from QB's strap to the read gate in QB. The layout script also draws bitcol_split, the column
 with that branch cut off at QB's strap, and the bench reads both nodes from its extraction
 (2.5 %).
+
+## Wordline loads of a 2 um cell
+The wwl, margins and start benches and the schematic column carried 0.4 fF of wordline wire a
+cell, the estimate of the plan, after the cell was drawn 4.16 um wide. The extraction holds
+1.53 fF of WWL and 0.90 fF of RWL a cell on an interior row, so the level generator saw about
+18 fF less on each written row than it drives. Each run now reads a cell's wire and the bitlines
+from its own extraction of the column (`osamar::array_loads`, row 7), and the schematic column's
+estimates are typed from the same extraction.
+
+## The smaller control gap on the extracted column
+The gap from WWL low to the input latches opening fell from 240 to 191 ps at ff, -40 C when the
+macro took the extracted column. The 24.4 fF of wire on each wordline slows the tail of its fall
+by 65 ps at 20 % of VDD (runs/gap_cause). Under `--schematic` signoff gives the column as its LVS
+netlist, which holds no wire, so schematic figures of the macro benches read the gaps large and
+the benches that read the column's wire stop with no capacitance on WWL7.
+
+## Leak rows on the easier data state
+Both leak decks printed the worse of the two uniform states, where one write bitline sees no
+cell holding 0, and the drawn column's deck had typed precharge devices but no write driver.
+Both now hold the column with its own write driver and sense stage, add alternate rows, count the
+VDD pin and the currents flowing into the column only, and take the worst state (0.887 nA a bit
+at ff, alternate rows).
