@@ -73,13 +73,14 @@ proc osamar::array_loads {text row {cell bitcol}} {
     return $loads
 }
 
-# the loads of row 7 of the column in this run's netlist: signoff's, or else make pex's extraction
+# The loads of row 7 in this run's netlist: signoff's extracted column, or outside signoff the
+# schematic column of make netlist, whose wires are typed from an extraction.
 proc osamar::run_loads {{row 7}} {
     variable root
     if {[info exists ::env(SIGNOFF_NETLIST)]} {
         set path $::env(SIGNOFF_NETLIST)
     } else {
-        set path [file join $root build extracted bitcol.spice]
+        set path [file join $root build netlist bitcol.spice]
     }
     array_loads [read_text $path] $row
 }
