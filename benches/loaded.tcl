@@ -9,7 +9,12 @@ foreach name {kit loads} {
 proc main {deck post} {
     set condition [osamar::condition]
     set loads [osamar::run_loads]
-    set dir [osamar::workdir [file rootname [file tail $deck]]]
+    # under signoff the deck and its waves sit in the run's own folder, as for a deck bench
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set dir $::env(SIGNOFF_DIR)
+    } else {
+        set dir [osamar::workdir [file rootname [file tail $deck]]]
+    }
 
     # the deck's own cell includes give way to the run's netlist, as signoff does for a deck
     set lines [split [osamar::read_text $deck] \n]

@@ -19,15 +19,20 @@ foreach folder $folders {
     lappend logs {*}$found
 }
 
-# dies by corner, in seed order
+# dies by corner, in seed order; a die that stopped in one folder may be run again in a later one
 set dies [dict create]
+set rerun {}
 foreach log $logs {
     set name [file tail [file dirname $log]]
     if {![regexp {^(\w+)_sample_(\d+)$} $name - corner seed]} {
         error "unexpected run folder $name"
     }
     if {[dict exists $dies $corner $seed]} {
-        error "$corner seed $seed is in two draws"
+        set earlier [dict get $dies $corner $seed]
+        if {![catch {osamar::die_figures [osamar::read_text $earlier]}]} {
+            error "$corner seed $seed is in two draws"
+        }
+        lappend rerun "$corner seed $seed: stopped in [file dirname $earlier], run again in [file dirname $log]"
     }
     dict set dies $corner $seed $log
 }
@@ -77,6 +82,12 @@ foreach corner [lsort [dict keys $summary]] {
         }
     }
     puts $out "  fused codes [join $counts {, }]"
+}
+if {$rerun ne {}} {
+    puts $out "\n[llength $rerun] runs stopped and were run again:"
+    foreach line $rerun {
+        puts $out "  $line"
+    }
 }
 if {$stopped ne {}} {
     puts $out "\n[llength $stopped] runs stopped without figures:"
