@@ -259,10 +259,24 @@ proc dynamic_trips {sessionName supply} {
     return [list [dict get $lowest 1] [dict get $lowest 0]]
 }
 
+# A transient that stops on a too small time step is run once more with a 0.1 ns step limit,
+# which the one-cell deck of a die at sf needed at the hot trim (runs/mc, draw 1, seed 39).
+proc transient {sessionName stop} {
+    upvar 1 $sessionName session
+    if {[catch {osamar::command session "tran 0.1n ${stop}n 0 1n"} message]} {
+        if {![string match -nocase "*timestep too small*" $message]} {
+            error $message $::errorInfo
+        }
+        puts "# retried with a 0.1 ns step limit: [string range $message 0 120]"
+        osamar::command session "tran 0.1n ${stop}n 0 0.1n"
+    }
+}
+
 proc pulse_writes {sessionName level_1 level_0 supply} {
     upvar 1 $sessionName session
     global second_sample cell_stop
-    osamar::command session "alter vlevel1 dc=$level_1\nalter vlevel0 dc=$level_0\ntran 0.1n ${cell_stop}n 0 1n"
+    osamar::command session "alter vlevel1 dc=$level_1\nalter vlevel0 dc=$level_0"
+    transient session $cell_stop
     set values [osamar::values [join [osamar::command session "meas tran q1 find v(q) at=[expr {$second_sample - 0.05}]n\nmeas tran q0 find v(q) at=[expr {$cell_stop - 0.05}]n"] \n]]
     list [expr {[osamar::need $values q1] > 0.8 * $supply}] [expr {[osamar::need $values q0] < 0.2 * $supply}]
 }
@@ -282,7 +296,8 @@ proc report_usage {sessionName name} {
 proc die_passes {sessionName level} {
     upvar 1 $sessionName session
     global die_stop trim_vdd pattern inverse period
-    osamar::command session "alter vwwl dc=$level\ntran 0.1n ${die_stop}n 0 1n"
+    osamar::command session "alter vwwl dc=$level"
+    transient session $die_stop
     set passed 1
     set cell_passed 1
     foreach time [list [expr {$die_stop - $period}] $die_stop] expected [list $pattern $inverse] {

@@ -103,8 +103,8 @@ First review
      - Design target of 60 mV mean - 3 sigma at fs hot and sf cold, the fused code's spread
        included.
      - ``margins`` bench at every corner (rows ``hs_snm_aged``, ``write_margin``); ``make mc``
-       (runs/mc) ran 50 dies at sf and 50 at fs of its 200: aged HS-SNM mean - 3 sigma 215.7 mV
-       at sf and 158.3 mV at fs.
+       (runs/mc, both draws on the extracted loads, 2026-12-25): aged HS-SNM mean - 3 sigma
+       227.5 mV at sf and 166.3 mV at fs over 100 dies each.
    * - B3
      - With b = 0.8 the OTA input at code 0, ss, 1.08 V, -40 C leaves the tail almost no drain
        voltage, and at code 7 the pass device has 76 mV across it.
@@ -322,9 +322,8 @@ reviewed against the specification alone, by reading and arithmetic without simu
      - serious
      - None to the row, which the specification defines at each die's own fused code. The
        distribution of fused codes and the margins at code 7 are to come from ``make mc``.
-     - ``make mc`` (runs/mc): no die of 50 at sf or 50 at fs fuses 7 (sf fuses 5 or 6, fs 3), so
-       the margins at code 7 are not reached there. The full 100 and 100 are not run yet
-       (signoff/pending).
+     - ``make mc`` (runs/mc, 2026-12-25): no die of 100 at sf or 100 at fs fuses 7 (sf fuses 5 or
+       6, fs 2 or 3), so the margins at code 7 are not reached by a die there.
    * - E2
      - The die and the one-cell deck use ideal tap levels, while the real WWL may sit up to 20 mV
        off its tap, which can move the fused code by one step.

@@ -238,3 +238,10 @@ cell holding 0, and the drawn column's deck had typed precharge devices but no w
 Both now hold the column with its own write driver and sense stage, add alternate rows, count the
 VDD pin and the currents flowing into the column only, and take the worst state (0.887 nA a bit
 at ff, alternate rows).
+
+## A die's one-cell deck stopped on its time step
+In draw 1 of `make mc` on the extracted loads, the one-cell deck of sf seed 39 stopped at the hot
+trim with "timestep too small" at the row driver's input, so the die gave no figures. A transient
+that stops so is now run once more with a 0.1 ns step limit (the bench's own limit is 1 ns), which
+leaves every run that did not stop as it was. The die was run again with the retry and fuses 5
+with the table's other dies.
