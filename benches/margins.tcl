@@ -267,7 +267,7 @@ proc transient {sessionName stop} {
         if {![string match -nocase "*timestep too small*" $message]} {
             error $message $::errorInfo
         }
-        puts "# retried with a 0.1 ns step limit: [string range $message 0 120]"
+        puts "# a transient was run again with a 0.1 ns step limit"
         osamar::command session "tran 0.1n ${stop}n 0 0.1n"
     }
 }

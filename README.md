@@ -115,14 +115,17 @@ minutes, above the budget of 360 and the CI aim of 30 minutes; both stay open in
 `signoff/pending`. The closing run of a597c67, after a clean-up of the bench helpers, gave the
 same figures in 70 minutes (4,214 s) and 525 processor minutes. No corner, sample or row is left out to shorten it.
 
-Runs that CI cannot hold are committed under runs/: `make corners` (runs/corners), `make mc` (its
-first draw, 50 margins dies at sf and 50 at fs of the 100 and 100 of two draws, runs/mc: write
-margin mean - 3 sigma 66.0 mV at sf, aged HS-SNM 158.3 mV at fs, none rejected), `make pex`
+Runs that CI cannot hold are committed under runs/: `make corners` (runs/corners), `make mc` (both
+draws, 100 margins dies at sf and 100 at fs on the extracted column's row and bitline wire,
+runs/mc, 2026-12-25: write margin mean - 3 sigma 54.5 mV at sf, aged HS-SNM 166.3 mV at fs, none
+rejected), `make pex`
 (runs/pex), `make tmsweep` (runs/tmsweep), `make modelsweep` (the dies of runs/mc through the
 sequencer and the model, runs/modelsweep), `make timing` (runs/timing), `make curves`
 (runs/curves, the datasheet's curves), the crossings of the shortest benches (runs/crossings),
-the attempt at a cheaper margins search (runs/ci_cost), the leakage attempts (runs/leakage) and
-the check of the codes that the margins search skips (runs/skip_check).
+the attempts at a cheaper CI run (runs/ci_cost), the leakage attempts (runs/leakage), the check of
+the codes that the margins search skips (runs/skip_check), the column's capacitors scaled as a
+stand-in for the capacitance corners (runs/capscale) and the cause of the smaller control gap on
+the extracted column (runs/gap_cause).
 
 ## Use
 
@@ -194,7 +197,7 @@ bench that holds it: the real-number model reads within 6.3 % of the extracted c
 test-mode sequencer passes its bench, its reset test and its flow. Both configurations end in
 SIGNOFF PASS. The cell, the column and the 16 x 16 array pass DRC and LVS and the project's own
 LU.b and wide-line measurement. The reference manual is the osamar datasheet.
-What is not met or not built yet is listed, with its reason, in `signoff/pending`: the CI cost
-and aim, the second draw of `make mc`, and the review findings on the estimated wordline loads,
-the leakage data states, the extraction's capacitance corner and the records. The design review, the failures met on the way and the benches with their run times are
+What is not met is listed, with its reason, in `signoff/pending`: the CI cost and the
+specification's CI aim of 30 minutes, and, as a limit of signoff's extraction, the capacitance
+corner that its capacitors do not follow, with its stand-in run. The design review, the failures met on the way and the benches with their run times are
 in the documents Design review, Design failures and Benches.

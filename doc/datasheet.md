@@ -239,8 +239,9 @@ corners (runs/curves).
 ![butterfly of the worst die](butterfly.png)
 
 The butterflies of cell 0 of die 34 of `make mc` at fs, 85 C, the die with the smallest aged
-HS-SNM of the 100 dies run, at its fused code 3 with the aging of each stored value (schematic
-with mismatch, `runs/curves/run.tcl die fs 34`).
+HS-SNM of the 200 dies run (156.8 mV in runs/mc), at its fused code 3 with the aging of each
+stored value (schematic with mismatch, `runs/curves/run.tcl die fs 34` on the row loads of a
+2 um cell, which the half-select butterfly at a given code does not depend on).
 
 ![VWWL against code](vwwl_code.png)
 
@@ -260,8 +261,9 @@ The loop gain of the WWL regulator at fs, codes 0 and 7, idle and under write lo
 
 ![margins of the dies of make mc](mc_margins.png)
 
-The fresh write margin and aged HS-SNM of the 50 dies of `make mc` at sf and at fs, sorted, with
-mean - 3 sigma of each (schematic with mismatch, runs/mc, draw 1).
+The fresh write margin and aged HS-SNM of the 100 dies of `make mc` at sf and at fs, sorted, with
+mean - 3 sigma of each (schematic with mismatch and the extracted column's row and bitline wire,
+runs/mc, both draws of 2026-12-25).
 
 ## What is not met
 
