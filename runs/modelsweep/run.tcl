@@ -66,11 +66,11 @@ proc die_file {path corner c0_cold c0_hot fused wm_mv hs_mv slope} {
     set cell0 [expr {($fused_mv - $wm_mv) / $vdd_mv}]
     set c0 [expr {$side eq "cold" ? $c0_cold : $c0_hot}]
     # Cell 0 wrote at c0 in the die, and the margins bench lets its one-cell trip sit up to
-    # 4.2 mV from the die's result, so a trip that far above the code is taken at the code.
+    # 4.2 mV from the die's result, so a trip that far above the code is taken 0.5 mV under it.
     if {$cell0 > [tap $c0] + 4.2 / $vdd_mv + 1e-9} {
         error "$corner: cell 0 writes at [format %.4f $cell0] VDD, above code $c0"
     }
-    set cell0 [expr {min($cell0, [tap $c0])}]
+    set cell0 [expr {min($cell0, [tap $c0] - 0.5 / $vdd_mv)}]
     set flip [expr {($fused_mv - $hs_mv / $slope) / $vdd_mv}]
 
     set channel [open $path w]

@@ -1,7 +1,8 @@
 # Trim sweep on the model
 
 `make modelsweep` (`runs/modelsweep/run.tcl`) turns each die of `make mc` (runs/mc/result.txt,
-50 dies at sf and 50 at fs of draw 1, schematic netlists with mismatch) into a parameter file of the real-number model and runs the
+100 dies at sf and 100 at fs of both draws, schematic netlists with mismatch and the extracted
+column's row and bitline wire) into a parameter file of the real-number model and runs the
 tester's procedure on it through the sequencer, as the seq bench does: at 1.08 V, at -40 C and
 then at 85 C, every code from 0 to 7, then c0 at each temperature, the fused code and the
 verdict. `result.txt` is the table it wrote, with one row a die and one digit a code.
@@ -25,15 +26,21 @@ so the same level stands at both.
 
 ## Results
 
-Run with `make modelsweep` on 2026-12-25 on commit 7fc9eae, in 290 s on one thread. The first
-run, on 2dce4af with the sequencer, the model and the testbench not yet committed, wrote the same
-table. The sequencer of that run hammers each
-row with the checkerboard and then with its inverse (1228 cycles a code).
+Run with `make modelsweep` on 2026-12-25 from the working tree of c9ea75c with the cell 0 rule
+below, in 44 minutes of wall time niced beside a CI run (7.6 minutes of processor time). The
+earlier table of draw 1 on the old loads (7fc9eae, 290 s) gave the same agreement on its 100
+dies.
 
 | corner | dies | c0 cold/hot | fused codes | rejected | agree with runs/mc |
 |---|---|---|---|---|---|
-| sf | 50 | 3 or 4 / 1 or 2 | 5 (23 dies), 6 (27) | 0 | 50 |
-| fs | 50 | 1 / 0 | 3 (50) | 0 | 50 |
+| sf | 100 | 3 or 4 / 1 or 2 | 5 (77 dies), 6 (23) | 0 | 100 |
+| fs | 100 | 0 or 1 / 0 | 2 (10), 3 (90) | 0 | 100 |
+
+Cell 0's one-cell trip may sit up to 4.2 mV above the die's c0, since the margins bench lets the
+copy and the die disagree that far from the copy's trip, and cell 0 wrote at c0 in the die. Such a
+trip is taken 0.5 mV under the code's level. On the first run of the new table, with the trip
+taken at the level itself, sf seed 20013 came back at c0 4 instead of 3, since the model writes
+only above its write level.
 
 Every die gets back the c0, fused code and verdict of its record, which checks the derivation and
 the sequencer's write test against the transistor dies, not the model's write physics. The flip
