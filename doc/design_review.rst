@@ -518,7 +518,9 @@ a 'tool:' row in signoff/pending with its stand-in run.
        and WBLB 21.2 fF). The wwl and start decks take them as parameters through
        ``benches/loaded.tcl``, the margins die through the same procedure, and the schematic
        column and the sizing notes of rowdec and wwldrv are typed from the extraction at 8515387.
-     - ``wwl`` bench at every corner (row ``wwl_error``; WWLFIG); ``start`` and ``margins``
+     - ``wwl`` bench at every corner (row ``wwl_error``; mean + 3 sigma 14.6 mV at ss, 11.3 tt,
+       11.1 ff, 10.8 sf and 12.7 fs in the closing CI run of c9ea75c, against 12.2, 9.0, 11.1, 8.5
+       and 10.4 mV on the old loads); ``start`` and ``margins``
        benches; ``tests/loads.test``. The cause of the smaller control gap on the extracted column
        is this wire (runs/gap_cause).
    * - F3
@@ -528,7 +530,8 @@ a 'tool:' row in signoff/pending with its stand-in run.
      - Both leak decks add alternate rows to the two uniform states, at both D values, and take
        the worst. What the column draws is its VDD pin and each bitline's current only where it
        flows into the column.
-     - ``leak`` benches of both configurations (rows ``leakage`` and ``column_leakage``; LEAKFIG).
+     - ``leak`` benches of both configurations (rows ``leakage`` and ``column_leakage``; 0.887 nA a bit at ff
+       for alternate rows in the closing CI run of c9ea75c, against 0.843 and 0.863 nA before).
    * - F4
      - The cell's halves matched in active area only. Extracted Q was 0.98 fF against QB
        1.22 fF, and WBLB coupled more to QB than WBL to Q.
@@ -558,7 +561,8 @@ a 'tool:' row in signoff/pending with its stand-in run.
      - The access bench loaded Q with the next stage only, where func and start add 5 fF of wire.
      - minor
      - Every Q of the access bench drives the next stage and 5 fF.
-     - ``access`` bench (row ``read_access``; ACCFIG).
+     - ``access`` bench (row ``read_access``; 1.019 ns at ss in the closing CI run of
+       c9ea75c, against 0.961 ns with the lighter load).
    * - F8
      - Records rested on runs that were never committed: the CI cost's reltol and trap trials, the
        control gaps of C7, the crossings sentence of B3, the weak cell's kit sigma check, a leakage

@@ -68,29 +68,30 @@ and Q[7:0].
 
 Every figure below is from the run of `.ci/run` (`make test`: the Tcl tests, the model's
 testbench, then `signoff run signoff/bitcol.toml` and `signoff run signoff/osamar.toml`) on a
-clean clone of commit 560e6fb with an empty HOME, 2026-12-25, ngspice 45 with the kit's models.
+clean clone of commit c9ea75c with an empty HOME, 2026-12-25, ngspice 45 with the kit's models.
 Both configurations ended in SIGNOFF PASS. In func, func_aged, access, leak, start, ctrl and model
 the column is the extracted netlist of the drawn column (capacitance only) and the other blocks
-are schematics; the margins, wwl and loop benches hold no column and run on schematics. The
-osamar datasheet gives every figure at every corner.
+are schematics. The margins and wwl benches hold no column but load their rows and bitlines with
+the wire that each run reads from its own extraction of the column, and the loop bench runs on
+schematics. The osamar datasheet gives every figure at every corner.
 
 | figure | limit | result | corner | netlist |
 |---|---|---|---|---|
 | checkerboard and inverse, bits read right (func) | 768 | 768 | tt, ss, ff, sf, fs | extracted column, transistors |
 | the same, aged +30 mV (func_aged) | 768 | 768 | tt, ss, ff, sf, fs | extracted column, transistors |
 | fused code of the func trim (write-weak cell) | | 4 at tt, 5 at ss, 3 at ff, 5 at sf, 3 at fs | each | extracted column |
-| read access, RWL 50 % to Q 50 % | at most 5 ns | 0.961 ns | ss | extracted column, transistors |
-| clock to Q, CLK 50 % falling to Q 50 % | ports table: 5 ns | 2.196 ns | ss | extracted column, transistors |
+| read access, RWL 50 % to Q 50 % | at most 5 ns | 1.019 ns | ss | extracted column, transistors |
+| clock to Q, CLK 50 % falling to Q 50 % | ports table: 5 ns | 2.254 ns | ss | extracted column, transistors |
 | model's read access against the transistors' | at most 10 % | 6.3 % (worst corner ff); 5.7 tt, 5.3 ss, 6.0 sf, 5.5 fs | every corner | model against extracted column |
-| aged half-select SNM, mean - 3 sigma of 12 dies | at least 30 mV | 172.7 mV (worst corner ff) | every corner | schematic, mismatch |
-| the same at 1.08 V (stretch) | at least 60 mV | 177.1 mV (worst corner fs) | ss, sf, fs | schematic, mismatch |
-| fresh write margin, mean - 3 sigma of 12 dies | at least 30 mV | 86.6 mV (worst corner sf) | every corner | schematic, mismatch |
-| VWWL error, mean + 3 sigma of 8 samples | at most 20 mV | 12.2 mV (worst corner ss) | every corner | schematic, mismatch |
+| aged half-select SNM, mean - 3 sigma of 12 dies | at least 30 mV | 172.0 mV (worst corner ff) | every corner | schematic with the extracted wire, mismatch |
+| the same at 1.08 V (stretch) | at least 60 mV | 172.6 mV (worst corner fs) | ss, sf, fs | schematic with the extracted wire, mismatch |
+| fresh write margin, mean - 3 sigma of 12 dies | at least 30 mV | 71.9 mV (worst corner sf) | every corner | schematic with the extracted wire, mismatch |
+| VWWL error, mean + 3 sigma of 8 samples | at most 20 mV | 14.6 mV (worst corner ss) | every corner | schematic with the extracted wire, mismatch |
 | loop phase margin, worst of idle and write load | at least 45 deg | 74.8 deg (worst corner fs) | every corner | schematic |
-| standby leakage per bit, column with its write driver and sense stage | at most 1.2 nA | 0.843 nA | ff | extracted column |
-| the same, drawn column alone (signoff/bitcol.toml) | at most 1.2 nA | 0.863 nA | ff | extracted (capacitance) |
-| the same (stretch) | at most 0.5 nA | 0.843 nA, missed | ff | extracted column |
-| standby current per bit of the whole macro, IBIAS included | | 24.8 nA (19.6 of it IBIAS) | ff | extracted column |
+| standby leakage per bit, column with its write driver and sense stage | at most 1.2 nA | 0.887 nA (alternate rows, the worst state) | ff | extracted column |
+| the same, drawn column with its own write driver and sense stage (signoff/bitcol.toml) | at most 1.2 nA | 0.887 nA | ff | extracted (capacitance) |
+| the same (stretch) | at most 0.5 nA | 0.887 nA, missed | ff | extracted column |
+| standby current per bit of the whole macro, IBIAS included | | 24.9 nA (19.6 of it IBIAS) | ff | extracted column |
 | average power, writes and reads alternating | at most 250 uW | 122.5 uW | tt | extracted column, transistors |
 | sequencer bench around the model: failures | 0 | 0 (13 dies) | | model, Icarus |
 | sequencer outputs unknown after reset | 0 | 0 | | RTL, Icarus |
@@ -110,10 +111,9 @@ signoff/bitcol.toml the column without substrate ties (drc), the array whose VDD
 half outside the pitch (drc of the array) and the ties without contacts (lvs), and in
 signoff/osamar.toml the Miller capacitor returned to VSS (loop phase margin), the sense keeper
 drawn with W and L swapped (model error) and the hammer writing both bytes (sequencer bench). The
-whole `make test` took 66 minutes (3,955 s) on 8 cores and `signoff run` cost 487 processor
+whole `make test` took 75 minutes (4,514 s) on 8 cores and `signoff run` cost 563 processor
 minutes, above the budget of 360 and the CI aim of 30 minutes; both stay open in
-`signoff/pending`. The closing run of a597c67, after a clean-up of the bench helpers, gave the
-same figures in 70 minutes (4,214 s) and 525 processor minutes. No corner, sample or row is left out to shorten it.
+`signoff/pending`. No corner, sample or row is left out to shorten it.
 
 Runs that CI cannot hold are committed under runs/: `make corners` (runs/corners), `make mc` (both
 draws, 100 margins dies at sf and 100 at fs on the extracted column's row and bitline wire,

@@ -314,31 +314,31 @@ their decks and results were not kept, so they are not counted here.
 
 ## Run times
 
-Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit 560e6fb,
-2026-12-25, measured from its run folders by run-cost (eight runs sharing 8 cores, nothing else
-on the machine). `make test` took 66 minutes in all (3,955 s), and `signoff run
-signoff/bitcol.toml` under a minute. The closing run of 7fc9eae gave 584 processor minutes and 78
-minutes while it shared the machine with the timing bench, and that of 67165a7 513 minutes. The
-closing run of a597c67 gave the same figures at 525 processor minutes (margins 264.5, func
-101.9, func_aged 105.0, wwl 25.8) and 70 minutes, so the cost moves by about 8 % from run to run.
+Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit c9ea75c,
+2026-12-25, measured from its run folders by run-cost (eight runs sharing 8 cores, with one
+niced `make modelsweep` process beside them for about 30 minutes). `make test` took 75 minutes
+in all (4,514 s), and `signoff run signoff/bitcol.toml` under a minute. The closing runs of
+560e6fb and a597c67 gave 487 and 525 processor minutes (66 and 70 minutes), so the cost moves by
+about 8 % from run to run. The wwl bench now runs its deck through `loaded.tcl` and costs
+about 6 minutes more, and the heavier row loads slow the margins die a little.
 
 | bench | runs in the whole run | mean minutes a run | processor minutes |
 |---|---|---|---|
-| margins | 60 | 3.9 | 236.4 |
-| func | 5 | 19.6 | 98.2 |
-| func_aged | 5 | 19.1 | 95.4 |
-| wwl | 40 | 0.6 | 25.8 |
-| ctrl | 5 | 2.0 | 9.9 |
-| start | 5 | 1.7 | 8.5 |
-| model | 5 | 1.2 | 5.9 |
-| access | 1 | 2.9 | 2.9 |
-| flow | 1 | 1.8 | 1.8 |
-| loop | 5 | 0.2 | 0.9 |
+| margins | 60 | 4.5 | 271.8 |
+| func | 5 | 23.7 | 118.6 |
+| func_aged | 5 | 22.9 | 114.3 |
+| wwl | 40 | 0.7 | 28.3 |
+| ctrl | 5 | 1.9 | 9.3 |
+| start | 5 | 1.5 | 7.6 |
+| model | 5 | 1.0 | 5.2 |
+| access | 1 | 3.4 | 3.4 |
+| flow | 1 | 1.7 | 1.7 |
+| loop | 5 | 0.2 | 1.1 |
 | leak | 1 | 0.8 | 0.8 |
-| seq | 1 | 0.5 | 0.5 |
-| all of `signoff run signoff/osamar.toml` | 134 | | 487 |
+| seq | 1 | 0.4 | 0.4 |
+| all of `signoff run signoff/osamar.toml` | 134 | | 563 |
 
-The three planted faults of signoff/osamar.toml took 201 s of the run. The model, seq and flow
+The three planted faults of signoff/osamar.toml took 174 s of the run. The model, seq and flow
 benches cost about 8 processor minutes.
 
 The budget is 360 processor minutes and the goal 200. The margins bench came down from 319

@@ -64,8 +64,8 @@ every bitline, and the first access waits t_en after EN rises.
 | parameter | symbol | value | condition | source |
 |---|---|---|---|---|
 | clock period | t_cyc | 20 ns | 50 MHz | |
-| read access, RWL 50 % to Q 50 % | t_acc | 0.961 ns max | ss, 1.08 V, -40 C, slowest column | access bench, extracted column (closing CI run of 560e6fb) |
-| clock to Q, CLK 50 % falling to Q 50 % | t_cq | 2.196 ns max | ss, 1.08 V, -40 C, slowest column | access bench, extracted column (the same run) |
+| read access, RWL 50 % to Q 50 % | t_acc | 1.019 ns max | ss, 1.08 V, -40 C, slowest column, each Q on the next stage and 5 fF | access bench, extracted column (closing CI run of c9ea75c) |
+| clock to Q, CLK 50 % falling to Q 50 % | t_cq | 2.254 ns max | ss, 1.08 V, -40 C, slowest column | access bench, extracted column (the same run) |
 | input set-up to CLK falling | t_su | 1 ns min | A, WE, RE, BWE, D, TCODE | timing bench, schematic (runs/timing) |
 | input hold after CLK falling | t_h | 0.6 ns min | A, WE, RE, BWE, D, TCODE | timing bench, schematic (runs/timing) |
 | first access after EN rises | t_en | 1 us | | start and wwl benches |
@@ -144,12 +144,13 @@ at CLK falling and a write exactly t_code later would sit on the edge of the rul
 
 ## Results
 
-Every figure of this table is from the closing CI run of commit 560e6fb: `.ci/run` on a clean
+Every figure of this table is from the closing CI run of commit c9ea75c: `.ci/run` on a clean
 clone with an empty HOME, 2026-12-25, ngspice 45 with the kit's models, which ended in SIGNOFF PASS
 for both configurations (signoff/osamar.toml and signoff/bitcol.toml). The netlist column says
 what was simulated: "extracted column" is the drawn column's extracted netlist (capacitance only)
-with the other blocks as schematics, "schematic" is the schematic column, and "model" is the
-real-number model. Margins are mean - 3 sigma of 12 dies with mismatch, and the VWWL error mean +
+with the other blocks as schematics, "schematic" is the schematic column, "schematic, extracted
+wire" holds no column but loads its rows and bitlines with the wire read from the run's
+extraction of the column, and "model" is the real-number model. Margins are mean - 3 sigma of 12 dies with mismatch, and the VWWL error mean +
 3 sigma of 8 samples with mismatch in the OTA.
 
 | figure | limit | tt | ss | ff | sf | fs | netlist |
@@ -158,19 +159,19 @@ real-number model. Margins are mean - 3 sigma of 12 dies with mismatch, and the 
 | checkerboard and inverse, bits read right (func) | 768 | 768 | 768 | 768 | 768 | 768 | extracted column |
 | the same, aged +30 mV (func_aged) | 768 | 768 | 768 | 768 | 768 | 768 | extracted column |
 | fused code of the func trim | | 4 | 5 | 3 | 5 | 3 | extracted column |
-| read access, RWL 50 % to Q 50 % (ns) | at most 5, at ss | | 0.961 | | | | extracted column |
-| clock to Q, CLK 50 % falling to Q 50 % (ns) | | | 2.196 | | | | extracted column |
+| read access, RWL 50 % to Q 50 % (ns) | at most 5, at ss | | 1.019 | | | | extracted column |
+| clock to Q, CLK 50 % falling to Q 50 % (ns) | | | 2.254 | | | | extracted column |
 | the same read in the model bench's transistor read (ns) | | 0.509 | 0.946 | 0.347 | 0.734 | 0.628 | extracted column |
 | the model's read (ns) | | 0.479 | 0.895 | 0.325 | 0.690 | 0.593 | model |
 | model error (%) | at most 10 | 5.7 | 5.3 | 6.3 | 6.0 | 5.5 | model against extracted column |
-| aged half-select SNM (mV) | at least 30 | 217.8 | 232.7 | 172.7 | 230.0 | 177.1 | schematic |
-| the same at 1.08 V (stretch) (mV) | at least 60 | | 232.7 | | 230.0 | 177.1 | schematic |
-| fresh write margin (mV) | at least 30 | 168.3 | 88.9 | 279.4 | 86.6 | 166.4 | schematic |
-| VWWL error (mV) | at most 20 | 9.0 | 12.2 | 11.1 | 8.5 | 10.4 | schematic |
+| aged half-select SNM (mV) | at least 30 | 223.4 | 235.3 | 172.0 | 234.8 | 172.6 | schematic, extracted wire |
+| the same at 1.08 V (stretch) (mV) | at least 60 | | 235.3 | | 234.8 | 172.6 | schematic, extracted wire |
+| fresh write margin (mV) | at least 30 | 186.0 | 87.7 | 263.9 | 71.9 | 155.7 | schematic, extracted wire |
+| VWWL error (mV) | at most 20 | 11.3 | 14.6 | 11.1 | 10.8 | 12.7 | schematic, extracted wire |
 | loop phase margin, worst of idle and write load (deg) | at least 45 | 77.1 | 77.4 | 77.0 | 76.7 | 74.8 | schematic |
-| standby leakage per bit, column with its write driver and sense stage (nA) | at most 1.2, at ff | | | 0.843 | | | extracted column |
-| the same (stretch) (nA) | at most 0.5 | | | 0.843, missed | | | extracted column |
-| the drawn column alone (signoff/bitcol.toml) (nA) | at most 1.2 | | | 0.863 | | | extracted column |
+| standby leakage per bit, column with its write driver and sense stage, worst data state (nA) | at most 1.2, at ff | | | 0.887 | | | extracted column |
+| the same (stretch) (nA) | at most 0.5 | | | 0.887, missed | | | extracted column |
+| the drawn column with its own write driver and sense stage (signoff/bitcol.toml) (nA) | at most 1.2 | | | 0.887 | | | extracted column |
 | average power, writes and reads alternating (uW) | at most 250, at tt | 122.5 | 97.0 | 156.1 | 101.2 | 99.9 | extracted column |
 | VWWL 1 us after EN rises, CLK parked low (mV) | at most 20 | 1.1 | 3.7 | 1.7 | 1.5 | 1.1 | extracted column |
 | first write and read after wake, data kept through standby (checks) | 11 | 11 | 11 | 11 | 11 | 11 | extracted column |
@@ -191,13 +192,13 @@ Benches). Every margins die, 12 a corner, passed at its fused code, and no die w
 
 | figure | value | condition | source |
 |---|---|---|---|
-| standby leakage per bit, column with its write driver and sense stage | 0.843 nA | ff, 1.32 V, 85 C, worse data state | leak bench, extracted column |
-| standby current per bit of the slice (column, write driver and sense stage on one supply) | 1.72 nA | the same | leak bench, extracted column |
-| standby current of the whole macro | 24.8 nA a bit, 6.36 uA in all, of which 5.02 uA (19.6 nA a bit) is the IBIAS current | the same, IBIAS flowing | leak bench, extracted column |
+| standby leakage per bit, column with its write driver and sense stage | 0.887 nA | ff, 1.32 V, 85 C, worst data state (alternate rows) | leak bench, extracted column |
+| standby current per bit of the slice (column, write driver and sense stage on one supply) | 1.74 nA | the same | leak bench, extracted column |
+| standby current of the whole macro | 24.9 nA a bit, 6.37 uA in all, of which 5.02 uA (19.6 nA a bit) is the IBIAS current | the same, alternate rows, IBIAS flowing | leak bench, extracted column |
 | average power at 50 MHz, writes and reads alternating | 122.5 uW | tt, 1.2 V, 27 C | func bench, extracted column |
 
 The bias current flows in standby unless the current source that feeds IBIAS is switched off; the
-macro does not stop it. All figures are from the closing CI run of 560e6fb.
+macro does not stop it. All figures are from the closing CI run of c9ea75c.
 
 ## Area
 
@@ -213,7 +214,7 @@ from 9 mirrored, on shared straps, tie strips, rails and Metal3 wordlines. It pa
 DRC deck and LVS, and the project's own LU.b and wide-line measurement finds no violation (every
 N+ point within 1.86 um of a contacted substrate tie). In the extracted column the storage nodes
 of row 7 carry 1.018 fF (Q) and 0.994 fF (QB without its read branch) of wiring. These figures
-are from the closing CI run of 560e6fb.
+are from the closing CI run of c9ea75c.
 
 ![one bitcell](bitcell.png)
 
@@ -267,16 +268,15 @@ runs/mc, both draws of 2026-12-25).
 
 ## What is not met
 
-- The standby leakage stretch of 0.5 nA a bit is missed: 0.843 nA at ff on the extracted column.
-  The required limit of 1.2 nA is met.
-- `signoff run` costs more than the budget of 360 processor minutes: 487 processor minutes in
-  the closing CI run of 560e6fb and 525 in that of a597c67, which gave the same figures. Three recorded attempts did not bring it within the budget
+- The standby leakage stretch of 0.5 nA a bit is missed: 0.887 nA at ff on the extracted column,
+  in its worst data state (alternate rows). The required limit of 1.2 nA is met.
+- `signoff run` costs more than the budget of 360 processor minutes: 563 processor minutes in
+  the closing CI run of c9ea75c. Three recorded attempts did not bring it within the budget
   (signoff/pending, row ci_cost).
-- The specification's CI aim of 30 minutes is not met: the closing CI runs took 66 and 70 minutes
-  on 8 cores (signoff/pending, row ci_aim).
-- `make mc` has run its first draw only, 50 dies at sf and 50 at fs of the 100 and 100 of two
-  draws, on the schematic's row loads (signoff/pending, row make_mc).
-- The findings of the review of the drawn column that concern the estimated wordline loads,
-  the leakage data states, the extraction's capacitance corner and some records are not repaired
-  yet (signoff/pending, row review_open). The wwl, margins and start benches still carry the
-  wordline wire of a 2 um cell, which understates the VWWL error.
+- The specification's CI aim of 30 minutes is not met: the closing CI run took 75 minutes on
+  8 cores (signoff/pending, row ci_aim).
+- signoff's extraction writes the column's wire as plain capacitors, which the kit's capacitance
+  corners do not scale, so the drawn column carries typical wire at ss and ff (signoff/pending,
+  row extracted_cap_corner). In its stand-in run the column's capacitors times 1.1 give 1.061 ns
+  of read access at ss against 1.019 ns, and times 0.9 a smallest control gap of 198.5 ps at ff,
+  1.32 V, -40 C against 191.7 ps (runs/capscale).
