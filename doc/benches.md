@@ -316,7 +316,7 @@ their decks and results were not kept, so they are not counted here.
 
 Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit c9ea75c,
 2026-12-25, measured from its run folders by run-cost (eight runs sharing 8 cores, with one
-niced `make modelsweep` process beside them for about 30 minutes). `make test` took 75 minutes
+niced `make modelsweep` process beside them for about 45 minutes). `make test` took 75 minutes
 in all (4,514 s), and `signoff run signoff/bitcol.toml` under a minute. The closing runs of
 560e6fb and a597c67 gave 487 and 525 processor minutes (66 and 70 minutes), so the cost moves by
 about 8 % from run to run. The wwl bench now runs its deck through `loaded.tcl` and costs
