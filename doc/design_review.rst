@@ -614,3 +614,10 @@ a 'tool:' row in signoff/pending with its stand-in run.
        ``bitcol_split``, the column with every QB's read branch cut off at its strap, and Q is
        compared with QB in its extraction, less QB's couplings to the branch and the read port.
      - ``nodes`` bench (Q 1.018 fF, QB 0.994 fF, 2.5 %).
+   * - G6
+     - Leakage rows were labelled as holding the write driver and sense stage but omitted their
+       current.
+     - moderate
+     - The labels name the column's VDD pin and bitline inflow. The slice row adds the driver
+       and stage.
+     - ``leak`` bench (``i_per_bit_na``, ``i_slice_per_bit_na``).

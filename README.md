@@ -88,8 +88,8 @@ schematics. The osamar datasheet gives every figure at every corner.
 | fresh write margin, mean - 3 sigma of 12 dies | at least 30 mV | 71.9 mV (worst corner sf) | every corner | schematic with the extracted wire, mismatch |
 | VWWL error, mean + 3 sigma of 8 samples | at most 20 mV | 14.6 mV (worst corner ss) | every corner | schematic with the extracted wire, mismatch |
 | loop phase margin, worst of idle and write load | at least 45 deg | 74.8 deg (worst corner fs) | every corner | schematic |
-| standby leakage per bit, column with its write driver and sense stage | at most 1.2 nA | 0.887 nA (alternate rows, the worst state) | ff | extracted column |
-| the same, drawn column with its own write driver and sense stage (signoff/bitcol.toml) | at most 1.2 nA | 0.887 nA | ff | extracted (capacitance) |
+| standby leakage per bit, extracted column (its VDD pin and bitline inflow, write driver and sense stage not counted) | at most 1.2 nA | 0.887 nA (alternate rows, the worst state) | ff | extracted column |
+| the same, drawn column alone (signoff/bitcol.toml) | at most 1.2 nA | 0.887 nA | ff | extracted (capacitance) |
 | the same (stretch) | at most 0.5 nA | 0.887 nA, missed | ff | extracted column |
 | standby current per bit of the whole macro, IBIAS included | | 24.9 nA (19.6 of it IBIAS) | ff | extracted column |
 | average power, writes and reads alternating | at most 250 uW | 122.5 uW | tt | extracted column, transistors |

@@ -169,9 +169,9 @@ extraction of the column, and "model" is the real-number model. Margins are mean
 | fresh write margin (mV) | at least 30 | 186.0 | 87.7 | 263.9 | 71.9 | 155.7 | schematic, extracted wire |
 | VWWL error (mV) | at most 20 | 11.3 | 14.6 | 11.1 | 10.8 | 12.7 | schematic, extracted wire |
 | loop phase margin, worst of idle and write load (deg) | at least 45 | 77.1 | 77.4 | 77.0 | 76.7 | 74.8 | schematic |
-| standby leakage per bit, column with its write driver and sense stage, worst data state (nA) | at most 1.2, at ff | | | 0.887 | | | extracted column |
+| standby leakage per bit, extracted column (its VDD pin and bitline inflow, write driver and sense stage not counted), worst data state (nA) | at most 1.2, at ff | | | 0.887 | | | extracted column |
 | the same (stretch) (nA) | at most 0.5 | | | 0.887, missed | | | extracted column |
-| the drawn column with its own write driver and sense stage (signoff/bitcol.toml) (nA) | at most 1.2 | | | 0.887 | | | extracted column |
+| the same, drawn column alone (signoff/bitcol.toml) (nA) | at most 1.2 | | | 0.887 | | | extracted column |
 | average power, writes and reads alternating (uW) | at most 250, at tt | 122.5 | 97.0 | 156.1 | 101.2 | 99.9 | extracted column |
 | VWWL 1 us after EN rises, CLK parked low (mV) | at most 20 | 1.1 | 3.7 | 1.7 | 1.5 | 1.1 | extracted column |
 | first write and read after wake, data kept through standby (checks) | 11 | 11 | 11 | 11 | 11 | 11 | extracted column |
@@ -192,7 +192,7 @@ Benches). Every margins die, 12 a corner, passed at its fused code, and no die w
 
 | figure | value | condition | source |
 |---|---|---|---|
-| standby leakage per bit, column with its write driver and sense stage | 0.887 nA | ff, 1.32 V, 85 C, worst data state (alternate rows) | leak bench, extracted column |
+| standby leakage per bit of the extracted column (its VDD pin and bitline inflow; the write driver and sense stage beside it not counted) | 0.887 nA | ff, 1.32 V, 85 C, worst data state (alternate rows) | leak bench, extracted column |
 | standby current per bit of the slice (column, write driver and sense stage on one supply) | 1.74 nA | the same | leak bench, extracted column |
 | standby current of the whole macro | 24.9 nA a bit, 6.37 uA in all, of which 5.02 uA (19.6 nA a bit) is the IBIAS current | the same, alternate rows, IBIAS flowing | leak bench, extracted column |
 | average power at 50 MHz, writes and reads alternating | 122.5 uW | tt, 1.2 V, 27 C | func bench, extracted column |
