@@ -112,8 +112,9 @@ half outside the pitch (drc of the array) and the ties without contacts (lvs), a
 signoff/osamar.toml the Miller capacitor returned to VSS (loop phase margin), the sense keeper
 drawn with W and L swapped (model error) and the hammer writing both bytes (sequencer bench). The
 whole `make test` took 75 minutes (4,514 s) on 8 cores and `signoff run` cost 563 processor
-minutes, above the budget of 360 and the CI aim of 30 minutes; both stay open in
-`signoff/pending`. No corner, sample or row is left out to shorten it.
+minutes. The closing CI run of 49d31b7, with the same benches, took 87 minutes (5,212 s) and 648
+processor minutes. Both are above the budget of 360 and the CI aim of 30 minutes, and both stay
+open in `signoff/pending`. No corner, sample or row is left out to shorten it.
 
 Runs that CI cannot hold are committed under runs/: `make corners` (runs/corners), `make mc` (both
 draws, 100 margins dies at sf and 100 at fs on the extracted column's row and bitline wire,

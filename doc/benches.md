@@ -314,37 +314,39 @@ their decks and results were not kept, so they are not counted here.
 
 ## Run times
 
-Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit c9ea75c,
-2026-12-25, measured from its run folders by run-cost (eight runs sharing 8 cores, with one
-niced `make modelsweep` process beside them for about 45 minutes). `make test` took 75 minutes
-in all (4,514 s), and `signoff run signoff/bitcol.toml` under a minute. The closing runs of
-560e6fb and a597c67 gave 487 and 525 processor minutes (66 and 70 minutes), so the cost moves by
-about 8 % from run to run. The wwl bench now runs its deck through `loaded.tcl` and costs
-about 6 minutes more, and the heavier row loads slow the margins die a little.
+Processor minutes of each bench in the run of `.ci/run` on a clean clone of commit 49d31b7,
+2026-12-25, measured from its run folders by run-cost (eight runs sharing 8 cores, nothing else
+on the machine). `make test` took 87 minutes in all (5,212 s), and `signoff run
+signoff/bitcol.toml` under a minute. The closing run of c9ea75c, with the same benches and a
+niced `make modelsweep` process beside it for about 45 minutes, gave 563 processor minutes
+(75 minutes), so the same benches cost 15 % more in this run. The closing runs
+of 560e6fb and a597c67 gave 487 and 525 processor minutes (66 and 70 minutes). Since a597c67
+the wwl bench runs its deck through `loaded.tcl`, and the heavier row loads slow the margins die
+a little.
 
 | bench | runs in the whole run | mean minutes a run | processor minutes |
 |---|---|---|---|
-| margins | 60 | 4.5 | 271.8 |
-| func | 5 | 23.7 | 118.6 |
-| func_aged | 5 | 22.9 | 114.3 |
-| wwl | 40 | 0.7 | 28.3 |
-| ctrl | 5 | 1.9 | 9.3 |
-| start | 5 | 1.5 | 7.6 |
-| model | 5 | 1.0 | 5.2 |
-| access | 1 | 3.4 | 3.4 |
-| flow | 1 | 1.7 | 1.7 |
+| margins | 60 | 5.2 | 311.9 |
+| func | 5 | 27.4 | 137.2 |
+| func_aged | 5 | 25.9 | 129.4 |
+| wwl | 40 | 0.9 | 35.3 |
+| ctrl | 5 | 2.0 | 10.0 |
+| start | 5 | 1.9 | 9.3 |
+| model | 5 | 1.4 | 6.8 |
+| access | 1 | 4.0 | 4.0 |
+| flow | 1 | 1.8 | 1.8 |
 | loop | 5 | 0.2 | 1.1 |
 | leak | 1 | 0.8 | 0.8 |
-| seq | 1 | 0.4 | 0.4 |
-| all of `signoff run signoff/osamar.toml` | 134 | | 563 |
+| seq | 1 | 0.6 | 0.6 |
+| all of `signoff run signoff/osamar.toml` | 134 | | 648 |
 
-The three planted faults of signoff/osamar.toml took 174 s of the run. The model, seq and flow
-benches cost about 8 processor minutes.
+The three planted faults of signoff/osamar.toml took 200 s of the run. The model, seq and flow
+benches cost about 9 processor minutes.
 
 The budget is 360 processor minutes and the goal 200. The margins bench came down from 319
 minutes (closing CI run of 0782dc7) to 253 with the search start 40 mV above cell 0's level. The
 extracted column made func and func_aged about 1 minute a run slower, and the access bench's
-20 ps step doubled its time. A machine of 2 cores would need about 245 minutes for this run,
+20 ps step doubled its time. A machine of 2 cores would need about 325 minutes for this run,
 beyond the 120 minutes at which CI stops.
 
 Three attempts are recorded in runs/ci_cost. The die search start 40 mV above cell 0's level

@@ -270,11 +270,11 @@ runs/mc, both draws of 2026-12-25).
 
 - The standby leakage stretch of 0.5 nA a bit is missed: 0.887 nA at ff on the extracted column,
   in its worst data state (alternate rows). The required limit of 1.2 nA is met.
-- `signoff run` costs more than the budget of 360 processor minutes: 563 processor minutes in
-  the closing CI run of c9ea75c. Three recorded attempts did not bring it within the budget
-  (signoff/pending, row ci_cost).
-- The specification's CI aim of 30 minutes is not met: the closing CI run took 75 minutes on
-  8 cores (signoff/pending, row ci_aim).
+- `signoff run` costs more than the budget of 360 processor minutes: 648 processor minutes in
+  the closing CI run of 49d31b7 (563 with the same benches on c9ea75c). Three recorded attempts
+  did not bring it within the budget (signoff/pending, row ci_cost).
+- The specification's CI aim of 30 minutes is not met: the closing CI run of 49d31b7 took
+  87 minutes on 8 cores (signoff/pending, row ci_aim).
 - signoff's extraction writes the column's wire as plain capacitors, which the kit's capacitance
   corners do not scale, so the drawn column carries typical wire at ss and ff (signoff/pending,
   row extracted_cap_corner). In its stand-in run the column's capacitors times 1.1 give 1.061 ns
